@@ -1,0 +1,63 @@
+# ==============================================================================
+# Makefile    Builds of the foreflash-sar views
+# ==============================================================================
+PDK_ROOT  ?= /opt/pdk
+PYTHON    ?= python3
+BUILD     := build
+
+KIT       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY   := $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE := $(KIT)/spice/sky130_fd_sc_hd.spice
+
+.PHONY: all rtl gates unit signoff test run clean
+
+all: rtl gates
+
+# ------------------------------------------------------------------ d_cosim view
+rtl: $(BUILD)/rtl/adc_ctrl_cosim.vvp
+
+$(BUILD)/rtl/adc_ctrl_cosim.vvp: rtl/adc_ctrl_cosim.sv rtl/adc_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s adc_ctrl_cosim -o $@ $^
+
+# ------------------------------------------------------------------ gate-level view
+gates: $(BUILD)/gates/adc_ctrl_gates.sp
+
+$(BUILD)/gates/adc_ctrl.json: rtl/adc_ctrl.sv rtl/adc_ctrl_synth.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) GATES_DIR=$(@D) yosys -q -l $(@D)/yosys.log -c rtl/adc_ctrl_synth.tcl
+
+$(BUILD)/gates/adc_ctrl_gates.sp: $(BUILD)/gates/adc_ctrl.json rtl/gates_spice.py
+	$(PYTHON) rtl/gates_spice.py $< --top adc_ctrl --name adc_ctrl_gates --kit $(KIT_SPICE) -o $@
+
+# ------------------------------------------------------------------ tests
+# Unit tests, then every sign-off configuration whole. Only a last line of
+# SIGNOFF PASS is signed off; SIGNOFF OPEN means that what failed is listed
+# in signoff/pending, which is printed at the end.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+test: unit signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# ------------------------------------------------------------------ demonstration
+# A trimmed near-Nyquist record on the whole circuit at typical, with a plot.
+RUN_DIR := $(BUILD)/signoff/foreflash_sar.sim.record/spec/record/tt
+
+run: all
+	signoff sim signoff/foreflash_sar.toml record --corner tt
+	$(PYTHON) benches/plot_record.py $(RUN_DIR)/record.txt $(BUILD)/run/record.png \
+	    "whole circuit, typical corner, 18.33 MHz at -0.5 dBFS after trim"
+
+# ------------------------------------------------------------------ clean
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,20 @@
+foreflash-sar staircase: 64 code centres at trim code 16
+* ==============================================================================
+* staircase.sp    Whole circuit at every code centre, untrimmed
+* ==============================================================================
+.param trim_code_0=16 trim_code_1=16 trim_code_2=16 trim_code_3=16 trim_code_4=16 trim_code_5=16 trim_code_6=16 trim_code_7=16 
+.param trim_mode=0 ripple_pp=0 ripple_delay=0 reset_release=8.75n
+.include benches/harness.sp
+.include benches/macro.sp
+.include benches/stimulus_staircase.sp
+.option num_threads=1 klu
+
+.control
+tran 50p 1625n
+linearize v(xmacro.xcore.phi_se) v(vinp) v(vinn) v(dvalid) v(dout_0) v(dout_1) v(dout_2) v(dout_3) v(dout_4) v(dout_5) v(vdd_main)
+set wr_singlescale
+set wr_vecnames
+wrdata staircase.txt v(xmacro.xcore.phi_se) v(vinp) v(vinn) v(dvalid) v(dout_0) v(dout_1) v(dout_2) v(dout_3) v(dout_4) v(dout_5) v(vdd_main)
+rusage time
+.endc
+.end

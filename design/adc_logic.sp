@@ -1,0 +1,96 @@
+* ==============================================================================
+* adc_logic.sp    Conversion control, Icarus co-simulation view
+* ==============================================================================
+.subckt adc_logic clk rst_n trim_en qf1 qf2 qf3 qf4 qf5 qf6 qf7 qs
++ track late flash_en sar_en hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hi8 hi9
++ lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 lo9 dum
++ dout0 dout1 dout2 dout3 dout4 dout5 dvalid raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7
++ vdd vss
+
+* ------------------------------------------------------------ corner timing
+* A deck knows its corner only by vdd (1.71 slow, 1.80 typical, 1.89 fast),
+* so the register timing is chosen from it. The outputs come from dfrtp_1
+* registers, whose clock-to-Q is 11 to 19 % above that of dfxtp_1, so the
+* delay is the larger of rise and fall of dfrtp_1 in the kit's Liberty
+* (ss_n40C_1v60, tt_025C_1v80, ff_100C_1v95) at 53 to 79 ps clock slew and
+* 3.5 to 4.2 fF load. The output ramp is the same table's 20-80 %
+* transition stretched to 0-100 %. The Liberty puts the rising edges of
+* track (dfstp_1) and late (dfrtn_1) later still, at 1.25 ns and 0.85 ns in
+* ss_n40C_1v60, and this view does not show that.
+.param tcq      = {vdd < 1.755 ? 774e-12 : (vdd < 1.845 ? 361e-12 : 243e-12)}
+.param tramp    = {vdd < 1.755 ? 177e-12 : (vdd < 1.845 ?  87e-12 :  70e-12)}
+
+* ------------------------------------------------------------ input bridges
+* One threshold and no band, because an edge through an unknown state is
+* taken by Icarus as a second clock edge.
+a_in [clk rst_n trim_en qf1 qf2 qf3 qf4 qf5 qf6 qf7 qs]
++ [d_clk d_rst_n d_trim_en d_qf1 d_qf2 d_qf3 d_qf4 d_qf5 d_qf6 d_qf7 d_qs] bridge_in
+.model bridge_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12
+
+* ------------------------------------------------------------ control logic
+* The built file is found through $ROOT, which the sign-off tool replaces by
+* the repository path. Its path must stay in lower case, because ngspice
+* lowers the case of sim_args.
+a_ctrl [d_clk d_rst_n d_trim_en d_qf1 d_qf2 d_qf3 d_qf4 d_qf5 d_qf6 d_qf7 d_qs]
++ [d_track d_late d_flash_en d_sar_en
++  d_hi0 d_hi1 d_hi2 d_hi3 d_hi4 d_hi5 d_hi6 d_hi7 d_hi8 d_hi9
++  d_lo0 d_lo1 d_lo2 d_lo3 d_lo4 d_lo5 d_lo6 d_lo7 d_lo8 d_lo9 d_dum
++  d_dout0 d_dout1 d_dout2 d_dout3 d_dout4 d_dout5 d_dvalid
++  d_raw0 d_raw1 d_raw2 d_raw3 d_raw4 d_raw5 d_raw6 d_raw7] control
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_ctrl_cosim.vvp"] delay={tcq}
+
+* ------------------------------------------------------------ output bridges
+a_out [d_track d_late d_flash_en d_sar_en
++      d_hi0 d_hi1 d_hi2 d_hi3 d_hi4 d_hi5 d_hi6 d_hi7 d_hi8 d_hi9
++      d_lo0 d_lo1 d_lo2 d_lo3 d_lo4 d_lo5 d_lo6 d_lo7 d_lo8 d_lo9 d_dum
++      d_dout0 d_dout1 d_dout2 d_dout3 d_dout4 d_dout5 d_dvalid
++      d_raw0 d_raw1 d_raw2 d_raw3 d_raw4 d_raw5 d_raw6 d_raw7]
++ [q_track q_late q_flash_en q_sar_en
++  q_hi0 q_hi1 q_hi2 q_hi3 q_hi4 q_hi5 q_hi6 q_hi7 q_hi8 q_hi9
++  q_lo0 q_lo1 q_lo2 q_lo3 q_lo4 q_lo5 q_lo6 q_lo7 q_lo8 q_lo9 q_dum
++  q_dout0 q_dout1 q_dout2 q_dout3 q_dout4 q_dout5 q_dvalid
++  q_raw0 q_raw1 q_raw2 q_raw3 q_raw4 q_raw5 q_raw6 q_raw7] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={tramp} t_fall={tramp}
+
+* ------------------------------------------------------------ output buffers
+xbuf_track    q_track    vss vss vdd vdd track    sky130_fd_sc_hd__buf_2
+xbuf_late     q_late     vss vss vdd vdd late     sky130_fd_sc_hd__buf_2
+xbuf_flash_en q_flash_en vss vss vdd vdd flash_en sky130_fd_sc_hd__buf_2
+xbuf_sar_en   q_sar_en   vss vss vdd vdd sar_en   sky130_fd_sc_hd__buf_2
+xbuf_hi0      q_hi0      vss vss vdd vdd hi0      sky130_fd_sc_hd__buf_2
+xbuf_hi1      q_hi1      vss vss vdd vdd hi1      sky130_fd_sc_hd__buf_2
+xbuf_hi2      q_hi2      vss vss vdd vdd hi2      sky130_fd_sc_hd__buf_2
+xbuf_hi3      q_hi3      vss vss vdd vdd hi3      sky130_fd_sc_hd__buf_2
+xbuf_hi4      q_hi4      vss vss vdd vdd hi4      sky130_fd_sc_hd__buf_2
+xbuf_hi5      q_hi5      vss vss vdd vdd hi5      sky130_fd_sc_hd__buf_2
+xbuf_hi6      q_hi6      vss vss vdd vdd hi6      sky130_fd_sc_hd__buf_2
+xbuf_hi7      q_hi7      vss vss vdd vdd hi7      sky130_fd_sc_hd__buf_2
+xbuf_hi8      q_hi8      vss vss vdd vdd hi8      sky130_fd_sc_hd__buf_2
+xbuf_hi9      q_hi9      vss vss vdd vdd hi9      sky130_fd_sc_hd__buf_2
+xbuf_lo0      q_lo0      vss vss vdd vdd lo0      sky130_fd_sc_hd__buf_2
+xbuf_lo1      q_lo1      vss vss vdd vdd lo1      sky130_fd_sc_hd__buf_2
+xbuf_lo2      q_lo2      vss vss vdd vdd lo2      sky130_fd_sc_hd__buf_2
+xbuf_lo3      q_lo3      vss vss vdd vdd lo3      sky130_fd_sc_hd__buf_2
+xbuf_lo4      q_lo4      vss vss vdd vdd lo4      sky130_fd_sc_hd__buf_2
+xbuf_lo5      q_lo5      vss vss vdd vdd lo5      sky130_fd_sc_hd__buf_2
+xbuf_lo6      q_lo6      vss vss vdd vdd lo6      sky130_fd_sc_hd__buf_2
+xbuf_lo7      q_lo7      vss vss vdd vdd lo7      sky130_fd_sc_hd__buf_2
+xbuf_lo8      q_lo8      vss vss vdd vdd lo8      sky130_fd_sc_hd__buf_2
+xbuf_lo9      q_lo9      vss vss vdd vdd lo9      sky130_fd_sc_hd__buf_2
+xbuf_dum      q_dum      vss vss vdd vdd dum      sky130_fd_sc_hd__buf_2
+xbuf_dout0    q_dout0    vss vss vdd vdd dout0    sky130_fd_sc_hd__buf_2
+xbuf_dout1    q_dout1    vss vss vdd vdd dout1    sky130_fd_sc_hd__buf_2
+xbuf_dout2    q_dout2    vss vss vdd vdd dout2    sky130_fd_sc_hd__buf_2
+xbuf_dout3    q_dout3    vss vss vdd vdd dout3    sky130_fd_sc_hd__buf_2
+xbuf_dout4    q_dout4    vss vss vdd vdd dout4    sky130_fd_sc_hd__buf_2
+xbuf_dout5    q_dout5    vss vss vdd vdd dout5    sky130_fd_sc_hd__buf_2
+xbuf_dvalid   q_dvalid   vss vss vdd vdd dvalid   sky130_fd_sc_hd__buf_2
+xbuf_raw0     q_raw0     vss vss vdd vdd raw0     sky130_fd_sc_hd__buf_2
+xbuf_raw1     q_raw1     vss vss vdd vdd raw1     sky130_fd_sc_hd__buf_2
+xbuf_raw2     q_raw2     vss vss vdd vdd raw2     sky130_fd_sc_hd__buf_2
+xbuf_raw3     q_raw3     vss vss vdd vdd raw3     sky130_fd_sc_hd__buf_2
+xbuf_raw4     q_raw4     vss vss vdd vdd raw4     sky130_fd_sc_hd__buf_2
+xbuf_raw5     q_raw5     vss vss vdd vdd raw5     sky130_fd_sc_hd__buf_2
+xbuf_raw6     q_raw6     vss vss vdd vdd raw6     sky130_fd_sc_hd__buf_2
+xbuf_raw7     q_raw7     vss vss vdd vdd raw7     sky130_fd_sc_hd__buf_2
+.ends

@@ -1,0 +1,60 @@
+* ==============================================================================
+* sampler.sp    Bootstrapped bottom-plate sampling switches, one side
+* ==============================================================================
+.subckt sampler vin sw d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 f1 f2 f3 f4 f5 f6 f7 vdd vss
+
+* boost_top and gate reach vin + vdd while sw is high. Every device on them
+* still sees at most vdd across its oxide, and the two PMOS devices on
+* boost_top have their well on that node.
+
+* ------------------------------------------------------------------ sw inverter
+XIN   sw_b          sw     vss           vss        sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ drives the 6 um discharge and 2 um ground gates
+XIP   sw_b          sw     vdd           vdd        sky130_fd_pr__pfet_01v8  w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ twice the NMOS for a centred threshold
+
+* -------------------------------------------------------------- boost capacitor
+XCB   boost_top     boost_bottom sky130_fd_pr__cap_mim_m3_1  w=27 l=27                                                   $ 1.5 pF over 0.2 pF of gates boosts by about 1.55 V
+XBG   boost_bottom  sw_b   vss           vss        sky130_fd_pr__nfet_01v8  w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ grounds the bottom plate early in the off phase
+XBC   boost_top     gate   vdd           boost_top  sky130_fd_pr__pfet_01v8  w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ recharges 1.5 pF to vdd within 10 ns of the off phase
+
+* ---------------------------------------------------------------- gate boosting
+XBT   gate          pull   boost_top     boost_top  sky130_fd_pr__pfet_01v8  w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ lifts 0.2 pF of switch gates to 90 % in 0.4 to 0.5 ns
+XPU   pull          sw     vdd           vdd        sky130_fd_pr__pfet_01v8  w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ overrides the holding device when sw falls
+XPS   pull          sw     boost_bottom  vss        sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ starts the boost at the sw edge
+XPT   pull          gate   boost_bottom  vss        sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ minimum, it only holds pull at vin
+XBI   boost_bottom  gate   vin           vss        sky130_fd_pr__nfet_01v8  w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ carries the boost charge from vin
+* The bottom plate floats between its ground switch opening and gate rising,
+* and the charge taken by the gate pulls it below vss. XBS ties it to vin
+* from the sw edge, with full drive while the plate is still low.
+XBS   boost_bottom  sw     vin           vss        sky130_fd_pr__nfet_01v8  w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ keeps the bottom plate above -0.25 V at turn-on
+
+* --------------------------------------------------------------- gate discharge
+* The guard device, gate at vdd, keeps the discharge device within its
+* rating while gate sits at vin + vdd.
+XDG   gate          vdd    guard         vss        sky130_fd_pr__nfet_01v8  w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58       $ pair opens the switches 0.2 ns after sw falls
+XDD   guard         sw_b   vss           vss        sky130_fd_pr__nfet_01v8  w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58       $ as the guard device
+
+* --------------------------------------------------- switches to the DAC groups
+* Each width follows its load (units, wire estimate, driver and own drain
+* junctions), so every switch lags vin by the same 10 to 12 ps.
+XD0   d0            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=9.45 l=0.15 ad=2.74 as=2.74 pd=19.48 ps=19.48    $ 8 units, about 105 fF
+XD1   d1            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=9.45 l=0.15 ad=2.74 as=2.74 pd=19.48 ps=19.48    $ 8 units, about 105 fF
+XD2   d2            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=9.45 l=0.15 ad=2.74 as=2.74 pd=19.48 ps=19.48    $ 8 units, about 105 fF
+XD3   d3            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=9.45 l=0.15 ad=2.74 as=2.74 pd=19.48 ps=19.48    $ 8 units, about 105 fF
+XD4   d4            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=9.45 l=0.15 ad=2.74 as=2.74 pd=19.48 ps=19.48    $ 8 units, about 105 fF
+XD5   d5            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=9.45 l=0.15 ad=2.74 as=2.74 pd=19.48 ps=19.48    $ 8 units, about 105 fF
+XD6   d6            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=9.45 l=0.15 ad=2.74 as=2.74 pd=19.48 ps=19.48    $ 8 units, about 105 fF
+XD7   d7            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=5.1 l=0.15 ad=1.479 as=1.479 pd=10.78 ps=10.78   $ 4 units, about 56 fF
+XD8   d8            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=2.85 l=0.15 ad=0.827 as=0.827 pd=6.28 ps=6.28    $ 2 units, about 31 fF
+XD9   d9            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=1.75 l=0.15 ad=0.507 as=0.507 pd=4.08 ps=4.08    $ 1 unit, about 18 fF
+XD10  d10           gate   vin           vss        sky130_fd_pr__nfet_01v8  w=1.75 l=0.15 ad=0.507 as=0.507 pd=4.08 ps=4.08    $ dummy unit, about 18 fF
+
+* -------------------------------------------- switches to the flash comparators
+XF1   f1            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38   $ 50 fF sampling capacitor and junctions, about 60 fF
+XF2   f2            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38   $ 50 fF sampling capacitor and junctions, about 60 fF
+XF3   f3            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38   $ 50 fF sampling capacitor and junctions, about 60 fF
+XF4   f4            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38   $ 50 fF sampling capacitor and junctions, about 60 fF
+XF5   f5            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38   $ 50 fF sampling capacitor and junctions, about 60 fF
+XF6   f6            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38   $ 50 fF sampling capacitor and junctions, about 60 fF
+XF7   f7            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38   $ 50 fF sampling capacitor and junctions, about 60 fF
+
+.ends sampler

@@ -1,0 +1,160 @@
+==================================
+foreflash-sar 6-bit 40 MS/s ADC
+==================================
+
+1 Description
+=============
+
+foreflash-sar is a 6-bit, 40 MS/s flash-assisted SAR ADC hard macro on SKY130
+for the I or Q path of a radio receiver's baseband. Each side of the
+differential input has one bootstrapped gate generator that drives eighteen
+bottom-plate switches, eleven for the DAC groups and seven for the flash
+comparators, each sized so that every RC matches. All eight comparators
+release their top plates on one net, phi_se, one kit gate after the received
+clock edge, so the flash and the SAR hold the same sample.
+
+A 3-bit flash of seven switched-capacitor comparators decides in the cycle
+after the sample. Flash comparator k sets DAC group k - 1 directly: a one
+puts the group's eight positive units at vref and its eight negative units at
+vss. The SAR comparator then resolves the three LSBs with the 4, 2 and 1 unit
+groups. The code is 8 T + 4 b2 + 2 b1 + b0, where T is the number of ones in
+the thermometer.
+
+2 Pins
+======
+
+The macro's pins are listed below. Buses are written bit by bit at the top
+subcircuit (``trim3_2`` is bit 2 of trim3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V, shared with the receiver's logic
+   * - vref
+     - input
+     - 1.2 V reference, 100 uA into the ladder plus the DAC's charge
+   * - vinp, vinn
+     - input
+     - Differential input, common mode 0.6 V, 2.4 V full scale differential
+   * - clk
+     - input
+     - 200 MHz clock
+   * - rst_n
+     - input
+     - Active-low reset of the logic
+   * - trim_en
+     - input
+     - Trim mode
+   * - trim0 to trim6 [4:0]
+     - input
+     - Trim codes of flash comparators 1 to 7, centre code 16
+   * - trim7 [4:0]
+     - input
+     - Trim code of the SAR comparator, centre code 16
+   * - dout [5:0]
+     - output
+     - Code, offset binary, updated once a frame
+   * - dvalid
+     - output
+     - High for one clock cycle in every frame, while dout holds the new code
+   * - raw [7:0]
+     - output
+     - Decisions of the last frame: raw[6:0] the flash thermometer, raw[7] the
+       first SAR decision
+
+3 Conversion
+============
+
+A frame is five clock cycles, c0 to c4. The table below gives what happens in
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Cycle
+     - High half
+     - Low half
+   * - c0
+     - Bottom plates track the input, top plates held at vcm_t, DAC drivers
+       three-state
+     - Tracking continues, late is set
+   * - c1
+     - Sampling instant at the rising edge, bootstrapped switches open, flash
+       bottom plates move to their taps
+     - Flash comparators fire
+   * - c2
+     - Thermometer registered, DAC groups set, first SAR test applied
+     - SAR comparator fires
+   * - c3
+     - b2 registered, second test applied
+     - SAR comparator fires
+   * - c4
+     - b1 registered, third test applied
+     - SAR comparator fires
+
+The code is registered at the rising edge that starts the next c0, and dvalid
+is high for that cycle. The latency from the sampling edge to dout is four
+clock cycles (20 ns). After reset is released, the logic passes the release
+through two registers, and the first sampling edge comes on the third rising
+clock edge.
+
+The aperture delay, from the clock pin to the fall of phi_se, is a datasheet
+figure (section 6). Benches take each sample's ideal code at the measured fall
+of phi_se.
+
+4 Trim
+======
+
+Each comparator's threshold rises with its 5-bit trim code. With trim_en high
+the frame runs unchanged, except that the DAC is held at code 32 from c2 to c4,
+so the SAR comparator decides at 0 V, the threshold of flash comparator 4.
+raw[7:0] is updated in every frame in both modes.
+
+The procedure in ``trim/`` applies each flash comparator's threshold
+T(8k) = (k - 4) x 0.3 V at the input, steps its code from 0 to 31 and reads
+its raw bit over n frames a code. The SAR comparator is stepped with flash
+comparator 4. At each code the procedure takes the fraction of ones and finds
+the single place where it crosses 0.5. Of the two codes beside that crossing
+it picks the one whose fraction is nearer 0.5, and the lower code on a tie,
+whatever order the readout lists the codes in. A readout with a missing or
+repeated code, a count outside 0 to n, more than one crossing or no crossing
+is garbled, and the procedure raises an error and returns no code.
+
+The procedure drives any target through one interface
+(``trim.TrimTarget``): ``step_codes`` returns the readout of each comparator,
+and ``threshold_error_mv`` returns each measured threshold less its target at
+given codes. The transistor fixture (``benches/fixture.py``) serves it now.
+The real-number model will serve it too.
+
+5 Transistor fixture
+====================
+
+The trim figures of the chip bench come from a comparator fixture rather than
+the whole circuit, because a trim of every comparator in the whole circuit
+would need 224 frames. The fixture holds the real ladder, the seven flash
+comparators, the SAR comparator with the DAC held at code 32, the clock
+generator and the kit buffers. Four differential inputs, each with its own
+pair of samplers, serve the comparator pairs that draw on the same taps
+(1 and 7, 2 and 6, 3 and 5, 4 and the SAR comparator), so every tap carries
+the charge that it carries in the whole circuit. The enables come from
+sources that follow the logic's clock-to-Q, through the same kit buffers
+that the logic drives.
+
+Each pass is one transient. A threshold search is a bisection of twelve
+frames, one frame a step, in which a bench integrator moves the input by the
+next step in a window where the comparator's decision is held. Comparators
+1 to 4 and the SAR comparator are swept in the first pass and 5 to 7 in the
+second. Comparator 4 and the SAR comparator share an input and a threshold,
+so they are swept together but searched in different passes.
+
+6 Performance
+=============
+
+PERFORMANCE

@@ -1,0 +1,120 @@
+# ==============================================================================
+# test_fixture.py    Comparator fixture decks and readouts
+# ==============================================================================
+import re
+
+import pytest
+
+import fixture
+from deck import expand, with_parameters
+from trim import GarbledReadout
+
+
+@pytest.fixture
+def target(tmp_path):
+    return fixture.Fixture(tmp_path, "/header.spice", "/cells.spice", 1.8)
+
+
+def test_clock_to_q_follows_the_logic_view():
+    assert fixture.clock_to_q_ns(1.71) > fixture.clock_to_q_ns(1.80) > fixture.clock_to_q_ns(1.89) > 0.1
+
+
+def test_frame_pwl_changes_inside_c0(target):
+    text = target._frame_pwl([0, 0, 1], 1.8)
+    # frame 2 starts at 52.5 ns; the level moves 1 ns later with a 100 ps edge
+    assert text == "pwl(0 0 53.500n 0 53.600n 1.8)"
+
+
+def test_search_moves_down_on_a_one(target):
+    text = target._input("a", [-900.0] * 10, 0, 9)
+    source = re.search(r"^Bsearch_a 0 search_a I = (.*)$", text, re.MULTILINE).group(1)
+    assert source == "v(step_a) * (v(qf1) > 0.900 ? -1 : 1)"
+    steps = re.search(r"^Vstep_a step_a 0 pwl\((.*)\)$", text, re.MULTILINE).group(1).split()
+    sizes = sorted({float(value) for value in steps[1::2]} - {0.0}, reverse=True)
+    assert sizes[0] == pytest.approx(0.032)
+    assert sizes[-1] == pytest.approx(0.032 / 2 ** 7)
+    assert len(sizes) == fixture.SEARCH_STEPS
+
+
+def test_sar_search_reads_its_own_window(target):
+    text = target._input("d", [0.0] * 10, 7, 9)
+    assert "v(qs) > 0.900" in text
+    # first window of the SAR comparator: frame 1 at 27.5 ns + 17 ns
+    assert "44.500n 0 44.600n 0.032" in text
+
+
+def scripted(target, output):
+    target._run = lambda name, text: output
+    return target
+
+
+def test_sweep_readout(target):
+    lines = [f"sweep 0 {code} {1.8 if code < 12 else 0.0}" for code in range(32)]
+    readouts, offsets = scripted(target, "\n".join(lines))._run_pass([0], list(range(32)), {})
+    assert readouts[0][11] == (11, 1) and readouts[0][12] == (12, 0)
+    assert offsets == {}
+
+
+def test_sweep_readout_short_fails(target):
+    lines = [f"sweep 0 {code} 0.0" for code in range(31)]
+    with pytest.raises(GarbledReadout):
+        scripted(target, "\n".join(lines))._run_pass([0], list(range(32)), {})
+
+
+def test_sweep_readout_mid_level_fails(target):
+    lines = [f"sweep 0 {code} {0.9 if code == 5 else 0.0}" for code in range(32)]
+    with pytest.raises(GarbledReadout):
+        scripted(target, "\n".join(lines))._run_pass([0], list(range(32)), {})
+
+
+def test_search_result(target):
+    lines = [f"search 1 {step} 0.0 1.8" for step in range(1, fixture.SEARCH_STEPS + 1)]
+    lines.append("threshold 1 -0.0035")
+    _, offsets = scripted(target, "\n".join(lines))._run_pass([], [], {1: 16})
+    assert offsets == {1: pytest.approx(-3.5)}
+
+
+def test_search_at_range_edge_fails(target):
+    lines = [f"search 1 {step} 0.0 1.8" for step in range(1, fixture.SEARCH_STEPS + 1)]
+    lines.append("threshold 1 -0.0639")
+    with pytest.raises(fixture.FixtureError):
+        scripted(target, "\n".join(lines))._run_pass([], [], {1: 16})
+
+
+def test_search_missing_steps_fails(target):
+    with pytest.raises(fixture.FixtureError):
+        scripted(target, "threshold 1 0.001")._run_pass([], [], {1: 16})
+
+
+def test_centre_offsets_are_kept(target):
+    calls = []
+
+    def run(name, text):
+        calls.append(name)
+        number = len(calls) - 1
+        swept = fixture.SWEEP_PASSES[number] if number < 2 else []
+        searched = fixture.SEARCH_PASSES[number] if number < 2 else [0]
+        sweep = [f"sweep {index} {code} {1.8 if code < 16 else 0.0}" for index in swept for code in range(32)]
+        search = [f"search {index} {step} 0.0 0.0" for index in searched
+                  for step in range(1, fixture.SEARCH_STEPS + 1)]
+        found = [f"threshold {index} 0.002" for index in searched]
+        return "\n".join(sweep + search + found)
+
+    target._run = run
+    target.step_codes(list(range(8)), list(range(32)))
+    assert len(calls) == 2
+    assert target.threshold_error_mv({index: 16 for index in range(8)}) == {
+        index: pytest.approx(2.0) for index in range(8)}
+    assert len(calls) == 2
+    target.threshold_error_mv({0: 12})
+    assert len(calls) == 3
+
+
+def test_expand_inlines_and_drops_models(tmp_path):
+    (tmp_path / "inner.sp").write_text("R1 a b 1k\n.lib /models tt\nV1 $ROOT/x 0 1\n")
+    (tmp_path / "outer.sp").write_text("title\n.include inner.sp\n.param gain=2\n")
+    text = expand("outer.sp", tmp_path)
+    assert text == f"title\nR1 a b 1k\nV1 {tmp_path}/x 0 1\n.param gain=2"
+    assert with_parameters(text, gain=5).endswith(".param gain=5")
+    with pytest.raises(ValueError):
+        with_parameters(text, missing=1)

@@ -1,0 +1,81 @@
+# foreflash-sar
+
+foreflash-sar is a 6-bit, 40 MS/s flash-assisted SAR ADC hard macro for the
+baseband of a SKY130 radio receiver. Matched bootstrapped bottom-plate
+switches sample the flash and the SAR at one clock edge. In the next cycle a
+3-bit flash takes the three MSBs, and its thermometer code drives seven equal
+eight-unit groups of a differential 64-unit MIM capacitor DAC directly, so no
+residue is formed. A preamplified StrongARM comparator then resolves the
+three LSBs. One conversion takes five cycles of a 200 MHz clock. Full scale is
+2.4 V differential (one LSB is 37.5 mV) with a 1.2 V reference, and the supply
+is 1.71 to 1.89 V from -40 to 85 C.
+
+Every comparator has a 5-bit capacitive offset trim whose code is a pin. A
+trim mode shows each raw comparator decision at the outputs, and a Python
+procedure (`trim/`) lets a production tester null every offset. The control
+logic is synthesisable SystemVerilog on sky130_fd_sc_hd, simulated inside
+ngspice through d_cosim.
+
+## 1 Block diagram
+
+```
+ vref ─────────► ref_ladder ──► taps t1..t7, vcm_t
+                                    │
+ vinp, vinn ──► sampler x2 ─┬──► flash_comp x7 ──► thermometer ──┐
+               (bootstrap)  │    (SC, StrongARM, trim)           │
+                            └──► cdac (2 x 64 units) ◄── cdac_drive ◄── adc_ctrl ──► dout[5:0]
+                                     │ top plates                        │  (SystemVerilog,  dvalid
+                                     └──► sar_comp ──► decision ─────────┘   d_cosim)        raw[7:0]
+                                          (preamp, StrongARM, trim)
+ clk ──► clkgen ──► phi_se, samp, tapc, fire_f, fire_s
+ trim0..trim7[4:0] ──► comparators
+```
+
+The sampling instant is the fall of phi_se = track and not (clk and late),
+one kit gate after the received clock edge, on one net to the top-plate
+switches of all eight comparators. The bottom-plate switches open about
+0.3 ns later.
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Set-up and use
+
+Two commands do all the set-up. Both need the machine's ngspice, Icarus
+Verilog, Yosys and the SKY130 PDK under `$PDK_ROOT`, and the sign-off tool
+`signoff`, which this project needs and does not contain.
+
+| Command | What it does |
+|---|---|
+| `make run` | Builds the logic, trims every comparator on the transistor fixture at typical, converts 24 samples of an 18.33 MHz tone on the whole circuit and writes `build/run/record.png` (about 15 minutes) |
+| `make test` | What CI runs: the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+
+`.ci/run` installs the packages that the tests use and then calls
+`make test`. numpy is not pinned in `requirements.txt`, because the machine's
+EDA environment provides it and a pin made pip replace the copy that the
+sign-off tool imports.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, with its reason. The limits in
+`signoff/foreflash_sar.limits.toml` are the specification's and are never
+edited here.
+
+## 4 Repository
+
+The repository keeps one block a file.
+
+| Folder | Contents |
+|---|---|
+| `design/` | Hand-written SPICE of every block, `adc_core`, the two top views `foreflash_sar` (logic through d_cosim) and `foreflash_sar_gates` (logic as kit cells) |
+| `rtl/` | `adc_ctrl.sv`, its d_cosim wrapper, the Yosys script and the kit-cell netlist writer |
+| `benches/` | ngspice decks and command benches, the comparator fixture and the measurement code |
+| `trim/` | The trim procedure for the production tester |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `tests/` | Unit tests, their cases (`tests/cases/`) and the planted faults (`tests/faults/`) |
+| `doc/` | The datasheet, the design review table and the notes on design failures |
+
+## 5 CI time
+
+CI_TIME
