@@ -3,6 +3,7 @@
 # chip.py    Fixture trim, offsets and residuals of every comparator
 # ==============================================================================
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -14,8 +15,23 @@ from measures import worst_magnitude  # noqa: E402
 from trim import trim  # noqa: E402
 
 
+def with_mismatch(header):
+    found = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", Path(header).read_text(), re.MULTILINE)
+    if not found:
+        raise SystemExit(f"chip: {header} does not say whether mismatch is on")
+    return float(found.group(1)) != 0
+
+
 def main():
     fixture = Fixture.from_environment()
+
+    # The residual row judges the mismatch samples only. A run without
+    # mismatch serves the model rows alone, and the model is not built yet.
+    if not with_mismatch(fixture.header):
+        print("note: run without mismatch: the fixture trim runs on the mismatch samples, "
+              "and dnl_lsb, missing_codes and sndr_db need the model, which is not built yet")
+        return
+
     report = trim(fixture)
 
     # per comparator

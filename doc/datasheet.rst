@@ -147,12 +147,21 @@ the charge that it carries in the whole circuit. The enables come from
 sources that follow the logic's clock-to-Q, through the same kit buffers
 that the logic drives.
 
-Each pass is one transient. A threshold search is a bisection of twelve
-frames, one frame a step, in which a bench integrator moves the input by the
-next step in a window where the comparator's decision is held. Comparators
-1 to 4 and the SAR comparator are swept in the first pass and 5 to 7 in the
-second. Comparator 4 and the SAR comparator share an input and a threshold,
-so they are swept together but searched in different passes.
+A threshold search is a bisection of eight frames after a warm-up frame, one
+frame a step, over plus and minus 64 mV around the target. In each step a
+bench integrator moves the input by the next step size, down where the
+comparator read a one, in a window where the decision is held, so the search
+needs no new transient. The result is known to 0.25 mV. Comparators 1 to 4
+and the SAR comparator are swept in the first pass and 5 to 7 in the second,
+one frame a code. Each pass is one transient that first searches every
+threshold it can at code 16 and then sweeps. Comparator 4 and the SAR
+comparator share an input and a threshold, so they are swept together but
+searched in different passes. The search at the chosen codes takes two more
+transients.
+
+A run of the fixture without mismatch serves only the model's rows, so the
+chip bench trims on the mismatch samples alone, which the residual row
+judges.
 
 6 Performance
 =============
