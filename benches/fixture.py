@@ -25,7 +25,7 @@ FRAME_NS = 25.0
 FIRST_EDGE_NS = 2.5
 EDGE_NS = 0.1
 SEARCH_SPAN_MV = 128.0
-SEARCH_STEPS = 8
+SEARCH_STEPS = 7
 
 # Frame f starts at the rising edge FIRST_EDGE_NS + FRAME_NS f. The flash
 # decision is read just before the next frame starts, the SAR comparator's
@@ -143,6 +143,17 @@ class Fixture:
         """A trim bit: one level a frame."""
         return f"V{name} {node} 0 " + self._frame_pwl(levels, self.vdd)
 
+    def _clock(self):
+        """Clock edges of c0 to c2, repeated every frame, 100 ps edges."""
+        points = ["0 0"]
+        for cycle in range(3):
+            rise = FIRST_EDGE_NS + PERIOD_NS * cycle
+            fall = rise + PERIOD_NS / 2
+            for edge, low, high in ((rise, 0, self.vdd), (fall, self.vdd, 0)):
+                points += [f"{edge - EDGE_NS / 2:.3f}n {low:g}", f"{edge + EDGE_NS / 2:.3f}n {high:g}"]
+        points.append(f"{FRAME_NS:.3f}n 0")
+        return "pwl(" + " ".join(points) + ") r=0"
+
     def _enable(self, name, start_ns, width_ns, pins=None):
         """A logic enable as the logic launches it, through a kit buffer a pin."""
         delay = start_ns + clock_to_q_ns(self.vdd)
@@ -208,8 +219,9 @@ class Fixture:
                  f"Vreference vref_source 0 {self.vref:g}",
                  "Rreference vref_source vref_wire 10",
                  "Lreference vref_wire vref 1n",
-                 f"Vclock clk_source 0 pulse(0 {self.vdd:g} {FIRST_EDGE_NS - EDGE_NS / 2:.3f}n {EDGE_NS}n "
-                 f"{EDGE_NS}n {PERIOD_NS / 2 - EDGE_NS:.3f}n {PERIOD_NS}n)",
+                 "* The clock stops after c2, because nothing that the fixture reads",
+                 "* happens later in the frame, and the frame keeps its length.",
+                 f"Vclock clk_source 0 {self._clock()}",
                  "Rclock clk_source clk 50",
                  "",
                  "* enables of one frame"]

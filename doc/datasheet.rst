@@ -147,11 +147,11 @@ the charge that it carries in the whole circuit. The enables come from
 sources that follow the logic's clock-to-Q, through the same kit buffers
 that the logic drives.
 
-A threshold search is a bisection of eight frames after a warm-up frame, one
+A threshold search is a bisection of seven frames after a warm-up frame, one
 frame a step, over plus and minus 64 mV around the target. In each step a
 bench integrator moves the input by the next step size, down where the
 comparator read a one, in a window where the decision is held, so the search
-needs no new transient. The result is known to 0.25 mV. Comparators 1 to 4
+needs no new transient. The result is known to 0.5 mV. Comparators 1 to 4
 and the SAR comparator are swept in the first pass and 5 to 7 in the second,
 one frame a code. Each pass is one transient that first searches every
 threshold it can at code 16 and then sweeps. Comparator 4 and the SAR

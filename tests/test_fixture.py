@@ -26,13 +26,13 @@ def test_frame_pwl_changes_inside_c0(target):
 
 
 def test_search_moves_down_on_a_one(target):
-    text = target._input("a", [-900.0] * 10, 0, 9)
+    text = target._input("a", [-900.0] * 10, 0, fixture.SEARCH_STEPS + 1)
     source = re.search(r"^Bsearch_a 0 search_a I = (.*)$", text, re.MULTILINE).group(1)
     assert source == "v(step_a) * (v(qf1) > 0.900 ? -1 : 1)"
     steps = re.search(r"^Vstep_a step_a 0 pwl\((.*)\)$", text, re.MULTILINE).group(1).split()
     sizes = sorted({float(value) for value in steps[1::2]} - {0.0}, reverse=True)
     assert sizes[0] == pytest.approx(0.032)
-    assert sizes[-1] == pytest.approx(0.032 / 2 ** 7)
+    assert sizes[-1] == pytest.approx(0.032 / 2 ** (fixture.SEARCH_STEPS - 1))
     assert len(sizes) == fixture.SEARCH_STEPS
 
 
