@@ -21,18 +21,16 @@ class BadRecord(ValueError):
 
 # ------------------------------------------------------------------ reading
 
-def read_table(path, columns):
-    """Rows of the named columns from a bench's table, as floats."""
+def _numeric_file(path, marker):
+    """Header words and rows of numbers of a table whose first line, after
+    marker, names the columns. Blank lines are passed over."""
     try:
         lines = open(path).read().splitlines()
     except OSError as error:
         raise BadRecord(f"cannot read {path}: {error}") from None
-    if not lines or not lines[0].startswith("#"):
+    if not lines or not lines[0].startswith(marker):
         raise BadRecord(f"{path} has no header line")
-    header = lines[0].lstrip("#").split()
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise BadRecord(f"{path} lacks columns {missing}")
+    header = lines[0][len(marker):].split()
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
@@ -46,10 +44,23 @@ def read_table(path, columns):
             raise BadRecord(f"{path}:{number} is not numeric") from None
         if not all(math.isfinite(value) for value in values):
             raise BadRecord(f"{path}:{number} holds a value that is not finite")
-        rows.append({name: values[header.index(name)] for name in columns})
+        rows.append(values)
+    return header, rows
+
+
+def _check_columns(path, header, names):
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise BadRecord(f"{path} lacks columns {missing}")
+
+
+def read_table(path, columns):
+    """Rows of the named columns from a bench's table, as floats."""
+    header, rows = _numeric_file(path, "#")
+    _check_columns(path, header, columns)
     if not rows:
         raise BadRecord(f"{path} has no rows")
-    return rows
+    return [{name: values[header.index(name)] for name in columns} for values in rows]
 
 
 # ------------------------------------------------------------------ waveforms
@@ -57,33 +68,16 @@ def read_table(path, columns):
 def read_waveform(path, names):
     """Columns of an ngspice wrdata file written with wr_vecnames and
     wr_singlescale, keyed by the names asked for."""
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise BadRecord(f"cannot read {path}: {error}") from None
-    if len(lines) < 3:
+    header, rows = _numeric_file(path, "")
+    _check_columns(path, header, ["time", *names])
+    if len(rows) < 2:
         raise BadRecord(f"{path} holds no waveform")
-    header = lines[0].split()
-    missing = [name for name in ["time", *names] if name not in header]
-    if missing:
-        raise BadRecord(f"{path} lacks columns {missing}")
-    columns = {name: [] for name in header}
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(header):
-            raise BadRecord(f"{path}:{number} has {len(words)} fields, not {len(header)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BadRecord(f"{path}:{number} is not numeric") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BadRecord(f"{path}:{number} holds a value that is not finite")
-        for name, value in zip(header, values):
-            columns[name].append(value)
+    places = {name: header.index(name) for name in ["time", *names]}
+    columns = {name: [values[place] for values in rows] for name, place in places.items()}
     time = columns["time"]
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise BadRecord(f"{path}: time does not increase")
-    return {name: columns[name] for name in ["time", *names]}
+    return columns
 
 
 def falling_crossings(time, values, level):

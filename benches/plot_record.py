@@ -36,7 +36,7 @@ def main():
     axes.set_ylabel("code")
     axes.set_ylim(-2, 65)
     axes.set_title(title, fontsize=9)
-    axes.legend(fontsize=7, loc="upper right")
+    axes.legend(fontsize=7, loc="lower right")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     picture.parent.mkdir(parents=True, exist_ok=True)

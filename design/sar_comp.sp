@@ -59,10 +59,10 @@ XRCN cascn reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd
 * ------------------------------------------------------------ trim
 * Bit k puts 2^k units of gate capacitance on intp and its complement puts the
 * same on intn, so every code loads each side with 31 units. A unit is a pfet
-* whose channel is inverted while its source and drain sit at vdd. Bits 1 to 4
-* are identical double units repeated with m, so codes 3 and 4, 7 and 8, 15
-* and 16 switch equal device counts. The copies share one mismatch draw, which
-* only moves a trim step. Both sides are driven through the same two
+* whose channel is inverted while its source and drain sit at vdd. Every bit
+* is built of the same 0.5 um unit repeated with m, so the bits ratio exactly
+* and the carry from code 15 to 16 is one unit like every other step. The
+* copies share one mismatch draw, which only moves a trim step. Both sides are driven through the same two
 * inverters, so the channel charge of a unit sees the same source on either
 * side. The step depends on the latch's gain and spreads about 2.1x from
 * ss_cold to ff_hot, so the unit is sized for 2.7 mV at ss_cold.
@@ -87,16 +87,16 @@ XKA4_P trim4_n trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 XKB4_N trim4_p trim4_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ same drive as the n side
 XKB4_P trim4_p trim4_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ same drive as the n side
 
-XU0P  trim0_p intp trim0_p vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ one unit
-XU1P  trim1_p intp trim1_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ double units
-XU2P  trim2_p intp trim2_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-XU3P  trim3_p intp trim3_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-XU4P  trim4_p intp trim4_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
-XU0N  trim0_n intn trim0_n vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ mirror of XU0P
-XU1N  trim1_n intn trim1_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU2N  trim2_n intn trim2_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-XU3N  trim3_n intn trim3_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-XU4N  trim4_n intn trim4_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XU0P  trim0_p intp trim0_p vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1   $ 1 unit of one size, so the bits ratio exactly
+XU1P  trim1_p intp trim1_p vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2   $ 2 units of one size, so the bits ratio exactly
+XU2P  trim2_p intp trim2_p vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4   $ 4 units of one size, so the bits ratio exactly
+XU3P  trim3_p intp trim3_p vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8   $ 8 units of one size, so the bits ratio exactly
+XU4P  trim4_p intp trim4_p vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16   $ 16 units of one size, so the bits ratio exactly
+XU0N  trim0_n intn trim0_n vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1   $ mirror of XU0P
+XU1N  trim1_n intn trim1_n vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2   $ mirror of XU1P
+XU2N  trim2_n intn trim2_n vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4   $ mirror of XU2P
+XU3N  trim3_n intn trim3_n vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8   $ mirror of XU3P
+XU4N  trim4_n intn trim4_n vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16   $ mirror of XU4P
 
 * ------------------------------------------------------------ output latch
 XSA_N1 hold outn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58          $ small load on the latch output

@@ -159,9 +159,15 @@ comparator share an input and a threshold, so they are swept together but
 searched in different passes. The search at the chosen codes takes two more
 transients.
 
-A run of the fixture without mismatch serves only the model's rows, so the
-chip bench trims on the mismatch samples alone, which the residual row
-judges.
+In the fixture the clock stops after c2 and each frame keeps its 25 ns, so
+the ladder and vcm_t recover between kicks as in the whole circuit, while
+nothing that the fixture reads happens in c3 and c4. The SAR comparator fires
+once a frame there, because only its first decision is read.
+
+A chip run takes about 40 CPU-minutes on this machine. CI therefore trims
+the first mismatch sample at each corner, and the chip bench prints no figure
+for samples 2 to 4 or for a run without mismatch. The residual row then
+stands in the pending list with its reason.
 
 6 Performance
 =============
