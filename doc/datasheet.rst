@@ -172,4 +172,51 @@ stands in the pending list with its reason.
 6 Performance
 =============
 
-PERFORMANCE
+The figures below come from the first sign-off run of this version, on the
+schematic (transistors with junction areas and estimated wire loads), with
+the bench and corner named in each row. The aperture delay comes from a
+stand-alone ngspice run of the clkgen block bench at the same corners. No
+layout is drawn and the model is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 28 24
+
+   * - Figure
+     - Value
+     - Bench, corners
+     - Limit
+   * - Wrong codes at the 64 code centres, trim codes 16
+     - 0, 0, 0
+     - staircase, tt, ss_cold, ff_hot
+     - 0
+   * - Worst code error, 24 conversions of 18.33 MHz at -0.5 dBFS after trim
+     - 1
+     - record, tt
+     - 1 code
+   * - Code span at 0 V under 50 mV of 25 MHz supply ripple
+     - 1, 1, 1
+     - ripple, tt, ss_cold, ff_hot
+     - 1 code
+   * - Power at 40 MS/s, ladder and logic included
+     - POWER_DS
+     - power, tt
+     - 1.6 mW
+   * - DAC top-plate parasitic with the SAR comparator input
+     - 8.8, 7.3, 10.7 %
+     - parasitic, tt, ss_cold, ff_hot
+     - 20 % (extracted layout)
+   * - Comparator thresholds at trim code 16, mismatch sample 1
+     - -12.5 to +13.5, -9.5 to +11.5, -18.5 to +25.5 mV
+     - chip fixture, tt, ss_cold, ff_hot
+     - trim range
+   * - Aperture delay, clk pin to phi_se
+     - 0.31, 0.36, 0.27 ns
+     - clkgen block bench, tt, ss_cold, ff_hot
+     -
+
+The trim procedure refuses the SAR comparator's fixture readout at ss_cold
+and ff_hot with nominal devices, and at every corner on mismatch sample 1,
+because the fraction of ones crosses 0.5 more than once. The record at those
+corners and the residual row are therefore not measured yet, and both stand
+in the pending list.

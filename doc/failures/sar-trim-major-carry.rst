@@ -24,3 +24,14 @@ node with more than bit 4. The threshold then fell from code 15 to code 16.
 
 Every bit is now built of the same 0.5 um unit, 2^k copies for bit k with m,
 so the bits ratio exactly and the total trim capacitance is unchanged.
+
+4 Still open
+============
+
+After the fix the typical corner reads a clean step (ones up to code 15).
+At ss_cold the record bench's fixture sweep of the first CI run with the fix
+read ones up to code 13, zeros at codes 14 and 15, ones at 16 and 17 and
+zeros above, so the procedure refuses that readout there. The cause is not
+found yet. A trim step near the decision's own memory at that corner, or a
+decision that is not complete when the fixture reads it, would both give
+this pattern, and neither has been measured.

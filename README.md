@@ -38,7 +38,29 @@ switches of all eight comparators. The bottom-plate switches open about
 
 ## 2 Results
 
-RESULTS_TABLE
+The table below gives each row of the specification with the figure of the
+first CI run of this version (sign-off run of every bench at tt, ss_cold and
+ff_hot). Every figure comes from the schematic (transistors with junction
+areas and estimated wire loads); no layout is drawn yet and the model is not
+built yet. Rows not met or not built stand in `signoff/pending` with their
+reasons.
+
+| Row | Limit | Figure | Bench and corners | Source |
+|---|---|---|---|---|
+| function_tt | 0 wrong codes | 0 | staircase, tt | schematic |
+| function | 0 wrong codes | 0, 0, 0 | staircase, tt, ss_cold, ff_hot | schematic |
+| record | at most 1 code | 1 at tt; no record at ss_cold and ff_hot (SAR trim readout refused) | record, tt, ss_cold, ff_hot | schematic |
+| ripple | at most 1 code | 1, 1, 1 | ripple, tt, ss_cold, ff_hot | schematic |
+| power | at most 1.6 mW | POWER_FIGURE | power, tt | schematic, logic as kit cells |
+| residual | at most 9 mV | not measured (SAR trim readout refused) | chip, sample 1 at each corner | schematic |
+| dac_parasitic | at most 20 % | 8.8, 7.3, 10.7 % | parasitic, tt, ss_cold, ff_hot | schematic (the row asks for the extracted layout) |
+| dnl, missing_codes, sndr, agreement | | not built | chip, agree | model |
+| logic_bench, logic_reset, flow rows | | not built | logic, flow | |
+
+The staircase bench's codes at typical are plotted below (staircase bench,
+tt, trim codes 16, schematic).
+
+![Codes of the staircase bench at typical](doc/staircase_tt.png)
 
 ## 3 Set-up and use
 
@@ -78,4 +100,10 @@ The repository keeps one block a file.
 
 ## 5 CI time
 
-CI_TIME
+The first full CI run of this version took CI_MINUTES minutes on eight cores.
+That is beyond the aim of 30 minutes, because a whole-circuit transient costs
+about 7 CPU-seconds a clock cycle (about 1,000 MOSFETs) and the comparator
+fixture about 3, against the 1.3 s of the original estimate. The staircase
+bench takes about 40 CPU-minutes a corner, the power bench about POWER_CPU,
+and a fixture trim of one mismatch sample about 25. CI therefore trims only
+the first mismatch sample at each corner.
