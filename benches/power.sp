@@ -19,8 +19,10 @@ meas tran i_vdd avg i(Vsupply) from=22.5n to=622.5n
 meas tran i_vref avg i(Vreference) from=22.5n to=622.5n
 let drawn_vdd = -i_vdd
 let drawn_vref = -i_vref
+let supply = v(vdd_main)[0]
+let reference = v(vref_source)[0]
 echo "# vdd vref i_vdd i_vref" > power.txt
-echo "$&v(vdd_main)[0] $&v(vref_source)[0] $&drawn_vdd $&drawn_vref" >> power.txt
+echo "$&supply $&reference $&drawn_vdd $&drawn_vref" >> power.txt
 rusage time
 .endc
 .end

@@ -51,7 +51,7 @@ reasons.
 | function | 0 wrong codes | 0, 0, 0 | staircase, tt, ss_cold, ff_hot | schematic |
 | record | at most 1 code | 1 at tt; no record at ss_cold and ff_hot (SAR trim readout refused) | record, tt, ss_cold, ff_hot | schematic |
 | ripple | at most 1 code | 1, 1, 1 | ripple, tt, ss_cold, ff_hot | schematic |
-| power | at most 1.6 mW | POWER_FIGURE | power, tt | schematic, logic as kit cells |
+| power | at most 1.6 mW | 0.90 (vdd 0.74, vref 0.16) | power, tt | schematic, logic as kit cells |
 | residual | at most 9 mV | not measured (SAR trim readout refused) | chip, sample 1 at each corner | schematic |
 | dac_parasitic | at most 20 % | 8.8, 7.3, 10.7 % | parasitic, tt, ss_cold, ff_hot | schematic (the row asks for the extracted layout) |
 | dnl, missing_codes, sndr, agreement | | not built | chip, agree | model |
@@ -62,6 +62,11 @@ tt, trim codes 16, schematic).
 
 ![Codes of the staircase bench at typical](doc/staircase_tt.png)
 
+The power figure is computed from the average supply currents that the power
+bench measured in that run (413 uA from vdd and 130 uA from vref at 1.8 V and
+1.2 V). The run's own post step found no table, because the deck's echo line
+could not print a vector element, and the deck was mended after it.
+
 ## 3 Set-up and use
 
 Two commands do all the set-up. Both need the machine's ngspice, Icarus
@@ -70,7 +75,7 @@ Verilog, Yosys and the SKY130 PDK under `$PDK_ROOT`, and the sign-off tool
 
 | Command | What it does |
 |---|---|
-| `make run` | Builds the logic, trims every comparator on the transistor fixture at typical, converts 24 samples of an 18.33 MHz tone on the whole circuit and writes `build/run/record.png` (about 15 minutes) |
+| `make run` | Builds the logic, trims every comparator on the transistor fixture at typical, converts 24 samples of an 18.33 MHz tone on the whole circuit and writes `build/run/record.png` (about 35 minutes on one core) |
 | `make test` | What CI runs: the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 `.ci/run` installs the packages that the tests use and then calls
@@ -100,10 +105,12 @@ The repository keeps one block a file.
 
 ## 5 CI time
 
-The first full CI run of this version took CI_MINUTES minutes on eight cores.
-That is beyond the aim of 30 minutes, because a whole-circuit transient costs
+In the first CI run of this version the spec rows took 58 minutes on eight
+cores (3,490 s), and the planted fault then reruns the staircase bench at
+typical, which adds about 40 minutes. CI therefore takes about 100 minutes,
+inside its limit of 120 but far beyond the aim of 30 minutes, because a whole-circuit transient costs
 about 7 CPU-seconds a clock cycle (about 1,000 MOSFETs) and the comparator
 fixture about 3, against the 1.3 s of the original estimate. The staircase
-bench takes about 40 CPU-minutes a corner, the power bench about POWER_CPU,
+bench takes about 40 CPU-minutes a corner, the power bench about 25,
 and a fixture trim of one mismatch sample about 25. CI therefore trims only
 the first mismatch sample at each corner.
