@@ -65,7 +65,8 @@ tt, trim codes 16, schematic).
 The power figure is computed from the average supply currents that the power
 bench measured in that run (413 uA from vdd and 130 uA from vref at 1.8 V and
 1.2 V). The run's own post step found no table, because the deck's echo line
-could not print a vector element, and the deck was mended after it.
+could not print a vector element. With the deck mended, a rerun of the power
+bench alone at typical (`signoff sim`, schematic) printed 0.8998 mW.
 
 ## 3 Set-up and use
 
