@@ -106,10 +106,10 @@ The repository keeps one block a file.
 
 ## 5 CI time
 
-In the first CI run of this version the spec rows took 58 minutes on eight
-cores (3,490 s), and the planted fault then reruns the staircase bench at
-typical, which adds about 40 minutes. CI therefore takes about 100 minutes,
-inside its limit of 120 but far beyond the aim of 30 minutes, because a whole-circuit transient costs
+The first CI run of this version (`.ci/run` in a clean clone with an empty
+HOME) took 94 minutes on eight cores: 58 minutes for the spec rows and 36 for
+the planted fault, which reruns the staircase bench at typical. That is inside
+the limit of 120 minutes but far beyond the aim of 30, because a whole-circuit transient costs
 about 7 CPU-seconds a clock cycle (about 1,000 MOSFETs) and the comparator
 fixture about 3, against the 1.3 s of the original estimate. The staircase
 bench takes about 40 CPU-minutes a corner, the power bench about 25,
