@@ -32,7 +32,7 @@ def main():
               "and dnl_lsb, missing_codes and sndr_db need the model, which is not built yet")
         return
 
-    # A sample takes about 40 CPU-minutes, so CI trims the first mismatch
+    # A sample takes about 30 CPU-minutes, so CI trims the first mismatch
     # sample at each corner only.
     sample = int(os.environ.get("SIGNOFF_SEED") or 0) % 10_000
     if sample != 1:

@@ -60,7 +60,8 @@ def read_table(path, columns):
     _check_columns(path, header, columns)
     if not rows:
         raise BadRecord(f"{path} has no rows")
-    return [{name: values[header.index(name)] for name in columns} for values in rows]
+    places = {name: header.index(name) for name in columns}
+    return [{name: values[place] for name, place in places.items()} for values in rows]
 
 
 # ------------------------------------------------------------------ waveforms

@@ -62,10 +62,11 @@ XRCN cascn reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd
 * whose channel is inverted while its source and drain sit at vdd. Every bit
 * is built of the same 0.5 um unit repeated with m, so the bits ratio exactly
 * and the carry from code 15 to 16 is one unit like every other step. The
-* copies share one mismatch draw, which only moves a trim step. Both sides are driven through the same two
-* inverters, so the channel charge of a unit sees the same source on either
-* side. The step depends on the latch's gain and spreads about 2.1x from
-* ss_cold to ff_hot, so the unit is sized for 2.7 mV at ss_cold.
+* copies share one mismatch draw, which only moves a trim step. Both sides
+* are driven through the same two inverters, so the channel charge of a unit
+* sees the same source on either side. The step depends on the latch's gain
+* and spreads about 2.1x from ss_cold to ff_hot, so the unit is sized for
+* 2.7 mV at ss_cold.
 XKA0_N trim0_n trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42     $ holds the unit's source steady
 XKA0_P trim0_n trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26     $ pull-up carries the channel charge
 XKB0_N trim0_p trim0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ same drive as the n side

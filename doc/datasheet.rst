@@ -164,7 +164,9 @@ the ladder and vcm_t recover between kicks as in the whole circuit, while
 nothing that the fixture reads happens in c3 and c4. The SAR comparator fires
 once a frame there, because only its first decision is read.
 
-A chip run takes about 40 CPU-minutes on this machine. CI therefore trims
+A chip run takes about 30 CPU-minutes on this machine (its two sweep
+transients took about 12 each in CI, and the residual search was not
+reached). CI therefore trims
 the first mismatch sample at each corner, and the chip bench prints no figure
 for samples 2 to 4 or for a run without mismatch. The residual row then
 stands in the pending list with its reason.

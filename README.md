@@ -113,5 +113,6 @@ the limit of 120 minutes but far beyond the aim of 30, because a whole-circuit t
 about 7 CPU-seconds a clock cycle (about 1,000 MOSFETs) and the comparator
 fixture about 3, against the 1.3 s of the original estimate. The staircase
 bench takes about 40 CPU-minutes a corner, the power bench about 25,
-and a fixture trim of one mismatch sample about 25. CI therefore trims only
+and a fixture trim of one mismatch sample about 30 (its two sweep
+transients took about 12 each). CI therefore trims only
 the first mismatch sample at each corner.
