@@ -261,7 +261,7 @@ class Fixture:
             if index < 7:
                 k = index + 1
                 name = INPUT_OF[index]
-                lines.append(f"xflash{k} f_{name}p{k} f_{name}n{k} t{k} t{8 - k} vcm_t phi_se tapc fire_f "
+                lines.append(f"xflash{k} f_{name}p{k} f_{name}n{k} t{k} t{8 - k} vcm_t vref phi_se tapc fire_f "
                              f"{bits} qf{k} vdd 0 flash_comp")
             else:
                 lines.append(f"xsar top_p top_n vcm_t vref phi_se sar_en fire_s {bits} qs vdd 0 sar_comp")

@@ -75,7 +75,7 @@ Vt3 trim3 0 0
 Vt4 trim4 0 0
 
 * ------------------------------------------------------------ comparator and load
-XDUT botp botn t2 t6 t4 phi_se tapc fire trim0 trim1 trim2 trim3 trim4 q vdd_dut 0 flash_comp
+XDUT botp botn t2 t6 t4 vref phi_se tapc fire trim0 trim1 trim2 trim3 trim4 q vdd_dut 0 flash_comp
 XLOAD q 0 0 vdd vdd qbuf sky130_fd_sc_hd__buf_2
 * estimated wire load
 Cwire q 0 20f

@@ -1,7 +1,7 @@
 * ==============================================================================
 * flash_comp.sp    Switched-capacitor flash comparator with trim
 * ==============================================================================
-.subckt flash_comp botp botn tap_p tap_n vcm_t phi_se tapc fire trim0 trim1 trim2 trim3 trim4 q
+.subckt flash_comp botp botn tap_p tap_n vcm_t vref phi_se tapc fire trim0 trim1 trim2 trim3 trim4 q
 + vdd vss
 
 * ------------------------------------------------------------ sampling capacitors
