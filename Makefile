@@ -9,9 +9,9 @@ KIT       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY   := $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(KIT)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all rtl gates unit signoff test run clean
+.PHONY: all rtl gates layout layout_plot unit signoff test run clean
 
-all: rtl gates
+all: rtl gates layout
 
 # ------------------------------------------------------------------ d_cosim view
 rtl: $(BUILD)/rtl/adc_ctrl_cosim.vvp
@@ -29,6 +29,22 @@ $(BUILD)/gates/adc_ctrl.json: rtl/adc_ctrl.sv rtl/adc_ctrl_synth.tcl
 
 $(BUILD)/gates/adc_ctrl_gates.sp: $(BUILD)/gates/adc_ctrl.json rtl/gates_spice.py
 	$(PYTHON) rtl/gates_spice.py $< --top adc_ctrl --name adc_ctrl_gates --kit $(KIT_SPICE) -o $@
+
+# ------------------------------------------------------------------ drawn DAC array
+# Always rerun: the script takes under a second, and a planted layout fault
+# must rebuild from the patched script whatever the file times are.
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	@mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/cdac.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac.tcl < /dev/null > $(BUILD)/layout/cdac.log 2>&1
+	@test -s $(BUILD)/layout/cdac.gds || { cat $(BUILD)/layout/cdac.log; exit 1; }
+
+# doc/cdac_layout.png is generated and committed with its script
+layout_plot: layout
+	$(PYTHON_EXE) layout/plot_cdac.py $(BUILD)/layout/cdac.gds doc/cdac_layout.png
 
 # ------------------------------------------------------------------ tests
 # Unit tests, then every sign-off configuration whole. Only a last line of

@@ -1,12 +1,11 @@
 * ==============================================================================
 * harness.sp    Bench sources and loads around the macro
 * ==============================================================================
-* The including deck sets trim_code_0 .. trim_code_7, trim_mode, ripple_pp,
-* ripple_delay and reset_release before it includes this file.
+* The including deck sets trim_code_0 .. trim_code_7, trim_mode and
+* reset_release, and places a source Vripple from vdd_main to vdd.
 
-* ------------------------------------------------------------ supply with optional square ripple
+* ------------------------------------------------------------ supply
 Vsupply      vdd_main     0          {vdd}
-Vripple      vdd          vdd_main   pulse({-ripple_pp/2} {ripple_pp/2} {ripple_delay} 1n 1n 19n 40n)
 
 * ------------------------------------------------------------ reference from the bench
 Vreference   vref_source  0          {vref}

@@ -15,7 +15,7 @@ from measures import (BadRecord, code_span, conversions, ideal_code, power_mw,  
 PHI_SE = "v(xmacro.xcore.phi_se)"
 NAMES = {"phi_se": PHI_SE, "vinp": "v(vinp)", "vinn": "v(vinn)", "dvalid": "v(dvalid)",
          **{f"dout{bit}": f"v(dout_{bit})" for bit in range(6)}}
-COUNTS = {"staircase": 64, "ripple": 24}
+COUNTS = {"staircase": 64, "frame": 4, "ripple": 25}
 
 
 def record(folder, bench):
@@ -42,7 +42,7 @@ def cpu_seconds(folder):
 def main():
     bench = sys.argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if bench == "staircase":
+    if bench in ("staircase", "frame"):
         found, missing = record(folder, bench)
         codes = [code for _, _, code in found]
         print(f"wrong_codes = {wrong_codes(codes, [ideal_code(vin) for _, vin, _ in found]) + missing}")

@@ -3,8 +3,9 @@ foreflash-sar power: 24 conversions at 40 MS/s with the logic as kit cells
 * power.sp    Average power from vdd and vref
 * ==============================================================================
 .param trim_code_0=16 trim_code_1=16 trim_code_2=16 trim_code_3=16 trim_code_4=16 trim_code_5=16 trim_code_6=16 trim_code_7=16 
-.param trim_mode=0 ripple_pp=0 ripple_delay=0 reset_release=8.75n
+.param trim_mode=0 reset_release=8.75n
 .include benches/harness.sp
+Vripple      vdd          vdd_main   0
 .include benches/macro_gates.sp
 Vinput_p     inp_source   0          sin(0.6 0.566 18.33meg)
 Vinput_n     inn_source   0          sin(0.6 -0.566 18.33meg)

@@ -3,8 +3,9 @@ foreflash-sar staircase: 64 code centres at trim code 16
 * staircase.sp    Whole circuit at every code centre, untrimmed
 * ==============================================================================
 .param trim_code_0=16 trim_code_1=16 trim_code_2=16 trim_code_3=16 trim_code_4=16 trim_code_5=16 trim_code_6=16 trim_code_7=16 
-.param trim_mode=0 ripple_pp=0 ripple_delay=0 reset_release=8.75n
+.param trim_mode=0 reset_release=8.75n
 .include benches/harness.sp
+Vripple      vdd          vdd_main   0
 .include benches/macro.sp
 .include benches/stimulus_staircase.sp
 .option num_threads=1 klu

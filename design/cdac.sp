@@ -5,6 +5,8 @@
 
 * Every unit is a separate instance so that each draws its own mismatch.
 * Unit: cap_mim_m3_1 of 2 um x 2 um, about 9.2 fF.
+* vss carries the drawn ring of dummy units, whose plates are shorted to it,
+* so they are left out here.
 
 * ---------------------------------------------------------------- positive side
 * group 0
@@ -159,34 +161,4 @@ XCN8_1     top_n  bn8   sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XCN9_0     top_n  bn9   sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 * dummy unit
 XCN10_0    top_n  bn10  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-
-* --------------------------------------------------------- estimated wire loads
-* Estimates until the drawn array is extracted. A top plate carries about
-* 300 um of met4 and met5 strap. A bottom net carries 5 fF of route to the
-* array edge and 2 fF for each unit it reaches.
-CWTP       top_p  vss   30f
-CWTN       top_n  vss   30f
-CWP0       bp0    vss   21f
-CWP1       bp1    vss   21f
-CWP2       bp2    vss   21f
-CWP3       bp3    vss   21f
-CWP4       bp4    vss   21f
-CWP5       bp5    vss   21f
-CWP6       bp6    vss   21f
-CWP7       bp7    vss   13f
-CWP8       bp8    vss   9f
-CWP9       bp9    vss   7f
-CWP10      bp10   vss   7f
-CWN0       bn0    vss   21f
-CWN1       bn1    vss   21f
-CWN2       bn2    vss   21f
-CWN3       bn3    vss   21f
-CWN4       bn4    vss   21f
-CWN5       bn5    vss   21f
-CWN6       bn6    vss   21f
-CWN7       bn7    vss   13f
-CWN8       bn8    vss   9f
-CWN9       bn9    vss   7f
-CWN10      bn10   vss   7f
-
 .ends cdac
