@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from fixture import Fixture  # noqa: E402
 from measures import worst_magnitude  # noqa: E402
-from trim import trim  # noqa: E402
+from trim import GarbledReadout, pick_code  # noqa: E402
+from trim.procedure import CENTRE_CODE, CODES  # noqa: E402
 
 
 def with_mismatch(header):
@@ -32,30 +33,39 @@ def main():
               "and dnl_lsb, missing_codes and sndr_db need the model, which is not built yet")
         return
 
-    # A sample takes about 30 CPU-minutes, so CI trims the first mismatch
-    # sample at each corner only.
-    sample = int(os.environ.get("SIGNOFF_SEED") or 0) % 10_000
-    if sample != 1:
-        print(f"note: mismatch sample {sample} is not trimmed: the fixture trim runs on sample 1 at each corner")
-        return
-
-    report = trim(fixture)
-
-    # per comparator
-    for index in sorted(report.codes):
-        print(f"code_{index} = {report.codes[index]}")
-        print(f"offset_{index}_mv = {report.offset_mv[index]:.3f}")
-        print(f"residual_{index}_mv = {report.residual_mv[index]:.3f}")
-        step = report.step_mv(index)
-        if step is not None:
-            print(f"step_{index}_mv = {step:.3f}")
-
-    # worst of the chip
-    _, residual = worst_magnitude(report.residual_mv)
-    _, offset = worst_magnitude(report.offset_mv)
-    steps = [report.step_mv(index) for index in report.codes if report.step_mv(index) is not None]
-    print(f"residual_mv = {residual:.3f}")
+    # sweeps, with the thresholds at code 16 searched in the same transients
+    indices = list(range(8))
+    readouts = fixture.step_codes(indices, list(CODES))
+    offsets = fixture.threshold_error_mv({index: CENTRE_CODE for index in indices})
+    for index in indices:
+        print(f"offset_{index}_mv = {offsets[index]:.3f}")
+    _, offset = worst_magnitude(offsets)
     print(f"offset_mv = {offset:.3f}")
+
+    # codes, then the residual at each code picked
+    codes, refused = {}, []
+    for index in indices:
+        try:
+            codes[index] = pick_code(readouts[index], fixture.frames)
+        except GarbledReadout as error:
+            refused.append(index)
+            shape = "".join(str(ones) for _, ones in sorted(readouts[index]))
+            print(f"note: comparator {index}: readout refused ({error}), codes 0 to 31 read {shape}")
+    residuals = fixture.threshold_error_mv(codes) if codes else {}
+    steps = []
+    for index in sorted(codes):
+        print(f"code_{index} = {codes[index]}")
+        print(f"residual_{index}_mv = {residuals[index]:.3f}")
+        if codes[index] != CENTRE_CODE:
+            steps.append((residuals[index] - offsets[index]) / (codes[index] - CENTRE_CODE))
+            print(f"step_{index}_mv = {steps[-1]:.3f}")
+
+    # worst of the chip, only where every comparator was trimmed
+    if refused:
+        print(f"note: no residual_mv, because the readouts of comparators {refused} were refused")
+    else:
+        _, residual = worst_magnitude(residuals)
+        print(f"residual_mv = {residual:.3f}")
     if steps:
         print(f"trim_step_min_mv = {min(steps):.3f}")
         print(f"trim_step_max_mv = {max(steps):.3f}")

@@ -217,3 +217,59 @@ def worst_magnitude(values):
     if not math.isfinite(value):
         raise BadRecord(f"{name} is not finite")
     return name, abs(value)
+
+
+# ------------------------------------------------------------------ sampling instant
+
+def trip_levels(code):
+    """Differential trip levels of the SAR's c2, c3 and c4 tests behind a code."""
+    if not 0 <= code < CODES:
+        raise BadRecord(f"code {code} is outside 0 to 63")
+    therm, b2, b1 = code >> 3, (code >> 2) & 1, (code >> 1) & 1
+    tests = (8 * therm + 4, 8 * therm + 4 * b2 + 2, 8 * therm + 4 * b2 + 2 * b1 + 1)
+    return [(test - CODES // 2) * LSB_V for test in tests]
+
+
+def held_input(levels, differences):
+    """The input that the SAR holds, from its top-plate difference at known
+    DAC trip levels.
+
+    The difference is a straight line of the trip level that is zero where
+    the level equals the held input, so a least-squares line through the
+    pairs gives that input whatever the plates' attenuation and sign.
+    """
+    pairs = list(zip(levels, differences))
+    if len(pairs) < 2 or len(pairs) != len(list(levels)) or len({level for level, _ in pairs}) < 2:
+        raise BadRecord("the held input needs at least two distinct trip levels")
+    mean_level = sum(level for level, _ in pairs) / len(pairs)
+    mean_difference = sum(difference for _, difference in pairs) / len(pairs)
+    spread = sum((level - mean_level) ** 2 for level, _ in pairs)
+    slope = sum((level - mean_level) * (difference - mean_difference) for level, difference in pairs) / spread
+    if slope == 0 or not math.isfinite(slope):
+        raise BadRecord("the top-plate difference does not follow the trip level")
+    return mean_level - mean_difference / slope
+
+
+def crossing_near(time, values, level, near, span):
+    """Time at which values crosses level, either way, nearest to near and
+    within span of it."""
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1] - level, values[index] - level
+        if before == after or (before > 0) == (after > 0) and before != 0:
+            continue
+        share = before / (before - after)
+        at = time[index - 1] + share * (time[index] - time[index - 1])
+        if abs(at - near) <= span:
+            found.append(at)
+    if not found:
+        raise BadRecord(f"no crossing of {level:.4g} within {span:.3g} s of {near:.4g} s")
+    return min(found, key=lambda at: abs(at - near))
+
+
+def median(values):
+    values = sorted(values)
+    if not values:
+        raise BadRecord("no values")
+    middle = len(values) // 2
+    return values[middle] if len(values) % 2 else (values[middle - 1] + values[middle]) / 2

@@ -9,16 +9,17 @@
 
 * ------------------------------------------------------------ corner timing
 * A deck knows its corner only by vdd (1.71 slow, 1.80 typical, 1.89 fast),
-* so the register timing is chosen from it. The outputs come from dfrtp_1
-* registers, whose clock-to-Q is 11 to 19 % above that of dfxtp_1, so the
-* delay is the larger of rise and fall of dfrtp_1 in the kit's Liberty
-* (ss_n40C_1v60, tt_025C_1v80, ff_100C_1v95) at 53 to 79 ps clock slew and
-* 3.5 to 4.2 fF load. The output ramp is the same table's 20-80 %
-* transition stretched to 0-100 %. The Liberty puts the rising edges of
-* track (dfstp_1) and late (dfrtn_1) later still, at 1.25 ns and 0.85 ns in
-* ss_n40C_1v60, and this view does not show that.
-.param tcq      = {vdd < 1.755 ? 774e-12 : (vdd < 1.845 ? 361e-12 : 243e-12)}
-.param tramp    = {vdd < 1.755 ? 177e-12 : (vdd < 1.845 ?  87e-12 :  70e-12)}
+* so the register timing is chosen from it. Figures are the kit's Liberty
+* (ss_n40C_1v60, tt_025C_1v80, ff_100C_1v95) at 66 ps clock slew and 4 fF
+* load. Most outputs come from dfrtp_1, and every output leaves d_cosim
+* after the larger of its rise and fall (tcq). track comes from dfstp_1 and
+* late from dfrtn_1, whose rising edges are later still, so each gets a
+* buffer that adds the difference on its rise. The output ramp is the
+* dfrtp_1 20-80 % transition stretched to 0-100 %.
+.param tcq        = {vdd < 1.755 ? 765e-12 : (vdd < 1.845 ? 368e-12 : 247e-12)}
+.param track_rise = {vdd < 1.755 ? 480e-12 : (vdd < 1.845 ? 140e-12 :  60e-12)}
+.param late_rise  = {vdd < 1.755 ?  78e-12 : (vdd < 1.845 ?  31e-12 :  18e-12)}
+.param tramp      = {vdd < 1.755 ? 172e-12 : (vdd < 1.845 ?  93e-12 :  72e-12)}
 
 * ------------------------------------------------------------ input bridges
 * One threshold and no band, because an edge through an unknown state is
@@ -32,12 +33,18 @@ a_in [clk rst_n trim_en qf1 qf2 qf3 qf4 qf5 qf6 qf7 qs]
 * the repository path. Its path must stay in lower case, because ngspice
 * lowers the case of sim_args.
 a_ctrl [d_clk d_rst_n d_trim_en d_qf1 d_qf2 d_qf3 d_qf4 d_qf5 d_qf6 d_qf7 d_qs]
-+ [d_track d_late d_flash_en d_sar_en
++ [d_track_q d_late_q d_flash_en d_sar_en
 +  d_hi0 d_hi1 d_hi2 d_hi3 d_hi4 d_hi5 d_hi6 d_hi7 d_hi8 d_hi9
 +  d_lo0 d_lo1 d_lo2 d_lo3 d_lo4 d_lo5 d_lo6 d_lo7 d_lo8 d_lo9 d_dum
 +  d_dout0 d_dout1 d_dout2 d_dout3 d_dout4 d_dout5 d_dvalid
 +  d_raw0 d_raw1 d_raw2 d_raw3 d_raw4 d_raw5 d_raw6 d_raw7] control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_ctrl_cosim.vvp"] delay={tcq}
+
+* ------------------------------------------------------------ set and negative-edge registers
+a_track d_track_q d_track track_register
+a_late  d_late_q  d_late  late_register
+.model track_register d_buffer rise_delay={track_rise} fall_delay=1e-12
+.model late_register  d_buffer rise_delay={late_rise}  fall_delay=1e-12
 
 * ------------------------------------------------------------ output bridges
 a_out [d_track d_late d_flash_en d_sar_en

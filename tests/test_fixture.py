@@ -15,20 +15,16 @@ def target(tmp_path):
     return fixture.Fixture(tmp_path, "/header.spice", "/cells.spice", 1.8)
 
 
-def test_clock_to_q_follows_the_logic_view():
-    assert fixture.clock_to_q_ns(1.71) > fixture.clock_to_q_ns(1.80) > fixture.clock_to_q_ns(1.89) > 0.1
-
-
 def test_frame_pwl_changes_inside_c0(target):
     text = target._frame_pwl([0, 0, 1], 1.8)
-    # frame 2 starts at 52.5 ns; the level moves 1 ns later with a 100 ps edge
-    assert text == "pwl(0 0 53.500n 0 53.600n 1.8)"
+    # frame 2 starts at 67.5 ns; the level moves 1 ns later with a 100 ps edge
+    assert text == "pwl(0 0 68.500n 0 68.600n 1.8)"
 
 
 def test_search_moves_down_on_a_one(target):
-    text = target._input("a", [-900.0] * 10, 0, fixture.SEARCH_STEPS + 1)
+    text = target._input("a", [-900.0] * 10, 0, 1, fixture.SEARCH_STEPS + 1)
     source = re.search(r"^Bsearch_a 0 search_a I = (.*)$", text, re.MULTILINE).group(1)
-    assert source == "v(step_a) * (v(qf1) > 0.900 ? -1 : 1)"
+    assert source == "v(step_a) * (v(raw0) > 0.900 ? -1 : 1)"
     steps = re.search(r"^Vstep_a step_a 0 pwl\((.*)\)$", text, re.MULTILINE).group(1).split()
     sizes = sorted({float(value) for value in steps[1::2]} - {0.0}, reverse=True)
     assert sizes[0] == pytest.approx(0.032)
@@ -36,11 +32,14 @@ def test_search_moves_down_on_a_one(target):
     assert len(sizes) == fixture.SEARCH_STEPS
 
 
-def test_sar_search_reads_its_own_window(target):
-    text = target._input("d", [0.0] * 10, 7, 9)
-    assert "v(qs) > 0.900" in text
-    # first window of the SAR comparator: frame 1 at 27.5 ns + 17 ns
-    assert "44.500n 0 44.600n 0.032" in text
+def test_sar_search_reads_its_raw_pin_a_frame_later(target):
+    text = target._input("d", [0.0] * 10, 7, 1, fixture.SEARCH_STEPS + 1)
+    assert "v(raw7) > 0.900" in text
+    # the first decision is frame 1's, so the first step falls in frame 2,
+    # which starts at 67.5 ns, 2 ns into its c0
+    assert "69.500n 0 69.600n 0.032" in text
+    # the last step falls in frame 8
+    assert f"{17.5 + 25 * 8 + 2:.3f}n 0 " in text
 
 
 def scripted(target, output):

@@ -3,8 +3,9 @@
 # ==============================================================================
 import pytest
 
-from measures import (BadRecord, code_span, decode_code, ideal_code, max_code_error,
-                      power_mw, read_table, worst_magnitude, wrong_codes)
+from measures import (BadRecord, code_span, crossing_near, decode_code, held_input, ideal_code,
+                      max_code_error, median, power_mw, read_table, trip_levels, worst_magnitude,
+                      wrong_codes)
 
 
 def test_decode_known_code():
@@ -181,3 +182,53 @@ def test_read_waveform_garbled(tmp_path, text):
     path.write_text(text)
     with pytest.raises(BadRecord):
         read_waveform(path, ["v(a)"])
+
+
+# ------------------------------------------------------------------ sampling instant
+
+def test_trip_levels_of_a_code():
+    # code 43 = 0b101011: five thermometer ones, b2 = 0, b1 = 1
+    assert trip_levels(43) == pytest.approx([(44 - 32) * 0.0375, (42 - 32) * 0.0375, (43 - 32) * 0.0375])
+
+
+@pytest.mark.parametrize("code", [-1, 64])
+def test_trip_levels_refuse_bad_codes(code):
+    with pytest.raises(BadRecord):
+        trip_levels(code)
+
+
+@pytest.mark.parametrize("gain", [0.8, -0.8, 0.4])
+def test_held_input_from_plate_differences(gain):
+    held = 0.1234
+    levels = [0.15, 0.075, 0.1125]
+    differences = [gain * (level - held) for level in levels]
+    assert held_input(levels, differences) == pytest.approx(held)
+    assert held_input(levels[::-1], differences[::-1]) == pytest.approx(held)
+
+
+@pytest.mark.parametrize("levels, differences", [([0.1], [0.01]), ([0.1, 0.1], [0.01, 0.02]),
+                                                 ([0.1, 0.2], [0.01, 0.01]), ([0.1, 0.2], [0.01])])
+def test_held_input_refuses_what_it_cannot_solve(levels, differences):
+    with pytest.raises(BadRecord):
+        held_input(levels, differences)
+
+
+def test_crossing_near_picks_the_nearest_either_way():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 2.0, 0.0, 2.0, 0.0]
+    # crossings of 1.0 at 0.5, 1.5, 2.5 and 3.5
+    assert crossing_near(time, values, 1.0, 1.6, 1.0) == pytest.approx(1.5)
+    assert crossing_near(time, values, 1.0, 2.9, 1.0) == pytest.approx(2.5)
+    assert crossing_near(time, values, 0.5, 3.2, 1.0) == pytest.approx(3.75)
+
+
+def test_crossing_near_fails_without_one():
+    with pytest.raises(BadRecord):
+        crossing_near([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], 1.5, 0.2, 0.5)
+
+
+def test_median():
+    assert median([3.0, 1.0, 2.0]) == 2.0
+    assert median([4.0, 1.0, 3.0, 2.0]) == 2.5
+    with pytest.raises(BadRecord):
+        median([])
