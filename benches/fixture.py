@@ -179,6 +179,7 @@ class Fixture:
         """The fixture deck: trim_levels[index] lists one code a frame, inputs
         holds the text of each input's sources."""
         logic = expand("design/adc_logic.sp")
+        wires = expand("design/wires.sp")
         enables = ("track late flash_en sar_en " + " ".join(f"hi{group}" for group in range(10)) + " "
                    + " ".join(f"lo{group}" for group in range(10)) + " dum")
         dac_p = " ".join(f"dp{group}" for group in range(11))
@@ -187,7 +188,11 @@ class Fixture:
                  f".include {self.header}",
                  f".include {self.netlist}",
                  logic,
-                 f".option num_threads=1 klu {self.options}".rstrip(),
+                 wires,
+                 "* Gear integration: with the trapezoidal rule at the default reltol the",
+                 "* SAR comparator's threshold moved by a whole 1 mV bisection step against",
+                 "* a reltol=1e-4 reference, while Gear stayed within 0.01 mV of it.",
+                 f".option num_threads=1 klu method=gear {self.options}".rstrip(),
                  "",
                  "* supplies, clock, reset and trim mode",
                  f"Vsupply vdd 0 {self.vdd:g}",
@@ -210,8 +215,10 @@ class Fixture:
                  "",
                  "* DAC",
                  f"xdrive {' '.join(f'hi{group}' for group in range(10))} "
-                 f"{' '.join(f'lo{group}' for group in range(10))} dum {dac_p} {dac_n} vref vdd 0 cdac_drive",
+                 f"{' '.join(f'lo{group}' for group in range(10))} dum {dac_p} {dac_n} vref_dac vdd 0 cdac_drive",
                  f"xdac top_p top_n {dac_p} {dac_n} 0 cdac",
+                 "xwire_vref vref vref_dac 0 wire_vref",
+                 "xwire_top top_p top_n sar_p sar_n 0 wire_top",
                  "",
                  "* inputs, 50 ohm a side, each with its own samplers"]
         for name in INPUTS:
@@ -220,22 +227,32 @@ class Fixture:
                 dac = " ".join((f"d{side}{group}" if name == "d" else f"unused_{name}{side}{group}")
                                for group in range(11))
                 flash = " ".join(f"f_{name}{side}{k}" for k in range(1, 8))
-                lines.append(f"xsample_{name}{side} in_{name}{side} samp {dac} {flash} vdd 0 sampler")
+                plates = " ".join(f"b_{name}{side}{k}" for k in range(1, 8))
+                lines.append(f"xsample_{name}{side} in_{name}{side} samp_{side} {dac} {flash} vdd 0 sampler")
+                lines.append(f"xwire_plates_{name}{side} {flash} {plates} 0 wire_plates")
         lines += ["",
                   "* ladder, clocks and comparators",
                   "xladder vref t1 t2 t3 t4 t5 t6 t7 vcm_t 0 ref_ladder",
-                  "xclocks clk track late flash_en sar_en clkd phi_se samp tapc fire_f fire_s vdd 0 clkgen"]
+                  "xclocks clk track late flash_en sar_en clkd phi_se samp tapc fire_f fire_s vdd 0 clkgen",
+                  "xwire_phi_se phi_se phi_f1 phi_f2 phi_f3 phi_f4 phi_f5 phi_f6 phi_f7 phi_s 0 wire_phi_se",
+                  "xwire_vcm vcm_t vcm_f1 vcm_f2 vcm_f3 vcm_f4 vcm_f5 vcm_f6 vcm_f7 vcm_s 0 wire_vcm",
+                  "xwire_samp samp samp_p samp_n 0 wire_samp",
+                  "xwire_tapc tapc tapc_f1 tapc_f2 tapc_f3 tapc_f4 tapc_f5 tapc_f6 tapc_f7 0 wire_tapc",
+                  "xwire_fire_f fire_f fire_f1 fire_f2 fire_f3 fire_f4 fire_f5 fire_f6 fire_f7 0 wire_fire_f",
+                  "xwire_fire_s fire_s fire_sar 0 wire_fire_s",
+                  *[f"xwire_t{m} t{m} tp{m} tn{8 - m} 0 wire_tap{m}" for m in range(1, 8)],
+                  "xwire_decide cf1 cf2 cf3 cf4 cf5 cf6 cf7 cs bf1 bf2 bf3 bf4 bf5 bf6 bf7 bs 0 wire_decisions"]
         for index in range(8):
             bits = " ".join(f"trim{index}_{bit}" for bit in range(5))
             if index < 7:
                 k = index + 1
                 name = INPUT_OF[index]
-                lines.append(f"xflash{k} f_{name}p{k} f_{name}n{k} t{k} t{8 - k} vcm_t vref phi_se tapc fire_f "
-                             f"{bits} cf{k} vdd 0 flash_comp")
-                lines.append(f"xbuf_qf{k} cf{k} 0 0 vdd vdd qf{k} sky130_fd_sc_hd__buf_2")
+                lines.append(f"xflash{k} b_{name}p{k} b_{name}n{k} tp{k} tn{k} vcm_f{k} vref phi_f{k} tapc_f{k} "
+                             f"fire_f{k} {bits} cf{k} vdd 0 flash_comp")
+                lines.append(f"xbuf_qf{k} bf{k} 0 0 vdd vdd qf{k} sky130_fd_sc_hd__buf_2")
             else:
-                lines.append(f"xsar top_p top_n vcm_t vref phi_se sar_en fire_s {bits} cs vdd 0 sar_comp")
-                lines.append("xbuf_qs cs 0 0 vdd vdd qs sky130_fd_sc_hd__buf_2")
+                lines.append(f"xsar sar_p sar_n vcm_s vref phi_s sar_en fire_sar {bits} cs vdd 0 sar_comp")
+                lines.append("xbuf_qs bs 0 0 vdd vdd qs sky130_fd_sc_hd__buf_2")
             for bit in range(5):
                 levels = [(code >> bit) & 1 for code in trim_levels[index]]
                 lines.append(f"Vtrim{index}_{bit} trim{index}_{bit} 0 " + self._frame_pwl(levels, self.vdd))

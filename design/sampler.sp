@@ -33,28 +33,40 @@ XBS   boost_bottom  sw     vin           vss        sky130_fd_pr__nfet_01v8  w=4
 XDG   gate          vdd    guard         vss        sky130_fd_pr__nfet_01v8  w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58       $ pair opens the switches 0.2 ns after sw falls
 XDD   guard         sw_b   vss           vss        sky130_fd_pr__nfet_01v8  w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58       $ as the guard device
 
+* ------------------------------------------------------------- boosted gate wire
+* The gate runs 15 um on met2 (0.5 um) to the DAC switches and 25 um more to
+* the flash switches, at the floorplan's 0.2 fF/um raised to the 10 fF floor.
+RG1   gate          gate_dac     3.75
+CG1A  gate          vss          1.875f
+CG1B  gate_dac      vss          1.875f
+RG2   gate_dac      gate_flash   6.25
+CG2A  gate_dac      vss          3.125f
+CG2B  gate_flash    vss          3.125f
+
 * --------------------------------------------------- switches to the DAC groups
-* Each width follows its load (units, wire estimate, driver and own drain
-* junctions), so every switch lags vin by the same 10 to 12 ps.
-XD0   d0            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=9.45 l=0.15 ad=2.74 as=2.74 pd=19.48 ps=19.48    $ 8 units, about 105 fF
-XD1   d1            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=9.45 l=0.15 ad=2.74 as=2.74 pd=19.48 ps=19.48    $ 8 units, about 105 fF
-XD2   d2            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=9.45 l=0.15 ad=2.74 as=2.74 pd=19.48 ps=19.48    $ 8 units, about 105 fF
-XD3   d3            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=9.45 l=0.15 ad=2.74 as=2.74 pd=19.48 ps=19.48    $ 8 units, about 105 fF
-XD4   d4            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=9.45 l=0.15 ad=2.74 as=2.74 pd=19.48 ps=19.48    $ 8 units, about 105 fF
-XD5   d5            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=9.45 l=0.15 ad=2.74 as=2.74 pd=19.48 ps=19.48    $ 8 units, about 105 fF
-XD6   d6            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=9.45 l=0.15 ad=2.74 as=2.74 pd=19.48 ps=19.48    $ 8 units, about 105 fF
-XD7   d7            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=5.1 l=0.15 ad=1.479 as=1.479 pd=10.78 ps=10.78   $ 4 units, about 56 fF
-XD8   d8            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=2.85 l=0.15 ad=0.827 as=0.827 pd=6.28 ps=6.28    $ 2 units, about 31 fF
-XD9   d9            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=1.75 l=0.15 ad=0.507 as=0.507 pd=4.08 ps=4.08    $ 1 unit, about 18 fF
-XD10  d10           gate   vin           vss        sky130_fd_pr__nfet_01v8  w=1.75 l=0.15 ad=0.507 as=0.507 pd=4.08 ps=4.08    $ dummy unit, about 18 fF
+* Each width is its plate's capacitance over 13.8 fF/um, so that with its own
+* drain junction every plate lags vin by the same RC. The plate figures were
+* measured at tt in tracking (units, bus, driver junctions, and for the flash
+* plates the comparator's tap switches and the plate wire).
+XD0   d0            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=9.45 l=0.15 ad=2.7405 as=2.7405 pd=19.48 ps=19.48        $ 8 units, 130 fF
+XD1   d1            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=9.8 l=0.15 ad=2.842 as=2.842 pd=20.18 ps=20.18           $ 8 units, 135 fF
+XD2   d2            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=9.85 l=0.15 ad=2.8565 as=2.8565 pd=20.28 ps=20.28        $ 8 units, 136 fF
+XD3   d3            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=9.85 l=0.15 ad=2.8565 as=2.8565 pd=20.28 ps=20.28        $ 8 units, 136 fF
+XD4   d4            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=9.9 l=0.15 ad=2.871 as=2.871 pd=20.38 ps=20.38           $ 8 units, 137 fF
+XD5   d5            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=9.85 l=0.15 ad=2.8565 as=2.8565 pd=20.28 ps=20.28        $ 8 units, 136 fF
+XD6   d6            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58                $ 8 units, 138 fF
+XD7   d7            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58           $ 4 units, 90 fF
+XD8   d8            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=4.75 l=0.15 ad=1.3775 as=1.3775 pd=10.08 ps=10.08        $ 2 units, 66 fF
+XD9   d9            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98             $ 1 unit, 44 fF
+XD10  d10           gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98             $ dummy unit, 44 fF
 
 * -------------------------------------------- switches to the flash comparators
-XF1   f1            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38   $ 50 fF sampling capacitor and junctions, about 60 fF
-XF2   f2            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38   $ 50 fF sampling capacitor and junctions, about 60 fF
-XF3   f3            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38   $ 50 fF sampling capacitor and junctions, about 60 fF
-XF4   f4            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38   $ 50 fF sampling capacitor and junctions, about 60 fF
-XF5   f5            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38   $ 50 fF sampling capacitor and junctions, about 60 fF
-XF6   f6            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38   $ 50 fF sampling capacitor and junctions, about 60 fF
-XF7   f7            gate   vin           vss        sky130_fd_pr__nfet_01v8  w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38   $ 50 fF sampling capacitor and junctions, about 60 fF
+XF1   f1            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=5.9 l=0.15 ad=1.711 as=1.711 pd=12.38 ps=12.38           $ 82 fF with 21 fF of wire
+XF2   f2            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58           $ 76 fF with 15 fF of wire
+XF3   f3            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=5.1 l=0.15 ad=1.479 as=1.479 pd=10.78 ps=10.78           $ 71 fF with 10 fF of wire
+XF4   f4            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=5.1 l=0.15 ad=1.479 as=1.479 pd=10.78 ps=10.78           $ 71 fF with 10 fF of wire
+XF5   f5            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=5.1 l=0.15 ad=1.479 as=1.479 pd=10.78 ps=10.78           $ 71 fF with 10 fF of wire
+XF6   f6            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58           $ 76 fF with 15 fF of wire
+XF7   f7            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=5.9 l=0.15 ad=1.711 as=1.711 pd=12.38 ps=12.38           $ 82 fF with 21 fF of wire
 
 .ends sampler

@@ -136,40 +136,41 @@ The real-number model will serve it too.
 5 Transistor fixture
 ====================
 
-The trim figures of the chip bench come from a comparator fixture rather than
-the whole circuit, because a trim of every comparator in the whole circuit
-would need 224 frames. The fixture holds the real ladder, the seven flash
-comparators, the SAR comparator with the DAC held at code 32, the clock
-generator and the kit buffers. Four differential inputs, each with its own
+The trim figures of the chip and record benches come from a comparator
+fixture rather than the whole circuit, because a trim of every comparator in
+the whole circuit would need 224 frames. The fixture holds the real ladder,
+the seven flash comparators, the SAR comparator with the drawn DAC and its
+drivers, the clock generator, the kit buffers and the logic itself through
+d_cosim, run in trim mode. Every frame is therefore the whole circuit's
+trim-mode frame: the clock runs all five cycles, the DAC sits at code 32 from
+c2 to c4, the SAR comparator fires in c2, c3 and c4, every comparator drives
+its kit buffer, and the logic registers each decision at its own clock edge
+and shows it on the raw pins. Four differential inputs, each with its own
 pair of samplers, serve the comparator pairs that draw on the same taps
 (1 and 7, 2 and 6, 3 and 5, 4 and the SAR comparator), so every tap carries
-the charge that it carries in the whole circuit. The enables come from
-sources that follow the logic's clock-to-Q, through the same kit buffers
-that the logic drives.
+the charge that it carries in the whole circuit.
 
-A threshold search is a bisection of seven frames after a warm-up frame, one
-frame a step, over plus and minus 64 mV around the target. In each step a
-bench integrator moves the input by the next step size, down where the
-comparator read a one, in a window where the decision is held, so the search
-needs no new transient. The result is known to 0.5 mV. Comparators 1 to 4
-and the SAR comparator are swept in the first pass and 5 to 7 in the second,
-one frame a code. Each pass is one transient that first searches every
-threshold it can at code 16 and then sweeps. Comparator 4 and the SAR
-comparator share an input and a threshold, so they are swept together but
-searched in different passes. The search at the chosen codes takes two more
-transients.
+Frame f starts with c0 at 17.5 ns + 25 ns f, after the logic's reset. Trim
+codes and input levels change 1 ns into c0. The raw pins show frame f's
+decisions from the c0 edge of frame f + 1 and are read 2.5 ns after it.
 
-In the fixture the clock stops after c2 and each frame keeps its 25 ns, so
-the ladder and vcm_t recover between kicks as in the whole circuit, while
-nothing that the fixture reads happens in c3 and c4. The SAR comparator fires
-once a frame there, because only its first decision is read.
+A threshold search is a bisection of seven steps, one frame a step, over
+plus and minus 64 mV around the target. From 2 ns to 3 ns into c0 a bench
+integrator moves the input by the next step size, down where the raw pin
+shows a one for the frame before, so the search needs no new transient. The
+result is known to 0.5 mV. Comparators 1 to 4 and the SAR comparator are
+swept in the first pass and 5 to 7 in the second, one frame a code. Each pass
+is one transient that starts with a frame that brings every tap to its steady
+charge, searches every threshold it can at code 16 and then sweeps.
+Comparator 4 and the SAR comparator share an input and a threshold, so they
+are swept together but searched in different passes. The search at the
+chosen codes takes two more transients, except for comparators whose chosen
+code is 16. The code-16 thresholds are printed before any code is picked, so
+a refused readout still reports the offsets before trim.
 
-A chip run takes about 30 CPU-minutes on this machine (its two sweep
-transients took about 12 each in CI, and the residual search was not
-reached). CI therefore trims
-the first mismatch sample at each corner, and the chip bench prints no figure
-for samples 2 to 4 or for a run without mismatch. The residual row then
-stands in the pending list with its reason.
+The fixture runs with Gear integration. The trapezoidal rule at the default
+tolerance moved the SAR comparator's threshold by one bisection step against
+a reference at reltol 1e-4, while Gear stayed within 0.01 mV of it.
 
 6 Performance
 =============

@@ -1,0 +1,171 @@
+foreflash-sar held: flash and SAR held values at 0.15 V/ns
+* ==============================================================================
+* held.sp    Held input of every comparator, slewing input
+* ==============================================================================
+.param trim_code_0=16 trim_code_1=16 trim_code_2=16 trim_code_3=16 trim_code_4=16 trim_code_5=16 trim_code_6=16 trim_code_7=16
+.param trim_mode=1 reset_release=8.75n
+.include benches/harness.sp
+Vripple      vdd          vdd_main   0
+.include benches/macro.sp
+.option num_threads=1 klu
+
+* ------------------------------------------------------------ input
+* Differential levels a frame: +25 mV (warm-up), 0 and +50 mV (calibration),
+* then a ramp of 0.15 V/ns that crosses 0 V at the c1 edge of 97.5 ns.
+Vinput_p     inp_source   0          pwl(0n 0.6125 43.5n 0.6125 43.6n 0.6 68.5n 0.6 68.6n 0.625 93.5n 0.625 93.6n 0.4875 96n 0.4875 99n 0.7125)
+Vinput_n     inn_source   0          pwl(0n 0.5875 43.5n 0.5875 43.6n 0.6 68.5n 0.6 68.6n 0.575 93.5n 0.575 93.6n 0.7125 96n 0.7125 99n 0.4875)
+Vhalf        half         0          {vdd / 2}
+
+.save v(clk) v(half)
++ v(xmacro.xcore.sar_p) v(xmacro.xcore.sar_n)
++ v(xmacro.xcore.xflash1.top_p) v(xmacro.xcore.xflash1.top_n)
++ v(xmacro.xcore.xflash2.top_p) v(xmacro.xcore.xflash2.top_n)
++ v(xmacro.xcore.xflash3.top_p) v(xmacro.xcore.xflash3.top_n)
++ v(xmacro.xcore.xflash4.top_p) v(xmacro.xcore.xflash4.top_n)
++ v(xmacro.xcore.xflash5.top_p) v(xmacro.xcore.xflash5.top_n)
++ v(xmacro.xcore.xflash6.top_p) v(xmacro.xcore.xflash6.top_n)
++ v(xmacro.xcore.xflash7.top_p) v(xmacro.xcore.xflash7.top_n)
+
+.control
+tran 50p 105.2n
+let half = v(half)[0]
+let slope = 1.5e8
+
+* ------------------------------------------------------------ top plates a frame
+* Flash plates are read 50 ps before the falling clock edge that fires them
+* in c1, as late as possible, because at ss_cold tapc rises 1.7 ns after the
+* sampling edge and the plates are still settling onto the taps. The SAR
+* plates are read 0.2 ns before the SAR fires in c2, with the DAC at code 32.
+* kind: 0 warm-up, 1 static calibration, 2 ramp
+echo "# frame kind level slope crossing clock sar f1 f2 f3 f4 f5 f6 f7" > held.txt
+* frame 0
+meas tran clock_edge when v(clk)=$&half rise=1 from=21.5n to=23.5n
+meas tran sar_p find v(xmacro.xcore.sar_p) at=29.8n
+meas tran sar_n find v(xmacro.xcore.sar_n) at=29.8n
+let sar = sar_p - sar_n
+meas tran top_p find v(xmacro.xcore.xflash1.top_p) at=24.95n
+meas tran top_n find v(xmacro.xcore.xflash1.top_n) at=24.95n
+let f1 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash2.top_p) at=24.95n
+meas tran top_n find v(xmacro.xcore.xflash2.top_n) at=24.95n
+let f2 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash3.top_p) at=24.95n
+meas tran top_n find v(xmacro.xcore.xflash3.top_n) at=24.95n
+let f3 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash4.top_p) at=24.95n
+meas tran top_n find v(xmacro.xcore.xflash4.top_n) at=24.95n
+let f4 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash5.top_p) at=24.95n
+meas tran top_n find v(xmacro.xcore.xflash5.top_n) at=24.95n
+let f5 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash6.top_p) at=24.95n
+meas tran top_n find v(xmacro.xcore.xflash6.top_n) at=24.95n
+let f6 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash7.top_p) at=24.95n
+meas tran top_n find v(xmacro.xcore.xflash7.top_n) at=24.95n
+let f7 = top_p - top_n
+let kind = 0
+let level = 0.025
+let frame_slope = 0
+let crossing = 0
+echo "0 $&kind $&level $&frame_slope $&crossing $&clock_edge $&sar $&f1 $&f2 $&f3 $&f4 $&f5 $&f6 $&f7" >> held.txt
+
+* frame 1
+meas tran clock_edge when v(clk)=$&half rise=1 from=46.5n to=48.5n
+meas tran sar_p find v(xmacro.xcore.sar_p) at=54.8n
+meas tran sar_n find v(xmacro.xcore.sar_n) at=54.8n
+let sar = sar_p - sar_n
+meas tran top_p find v(xmacro.xcore.xflash1.top_p) at=49.95n
+meas tran top_n find v(xmacro.xcore.xflash1.top_n) at=49.95n
+let f1 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash2.top_p) at=49.95n
+meas tran top_n find v(xmacro.xcore.xflash2.top_n) at=49.95n
+let f2 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash3.top_p) at=49.95n
+meas tran top_n find v(xmacro.xcore.xflash3.top_n) at=49.95n
+let f3 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash4.top_p) at=49.95n
+meas tran top_n find v(xmacro.xcore.xflash4.top_n) at=49.95n
+let f4 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash5.top_p) at=49.95n
+meas tran top_n find v(xmacro.xcore.xflash5.top_n) at=49.95n
+let f5 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash6.top_p) at=49.95n
+meas tran top_n find v(xmacro.xcore.xflash6.top_n) at=49.95n
+let f6 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash7.top_p) at=49.95n
+meas tran top_n find v(xmacro.xcore.xflash7.top_n) at=49.95n
+let f7 = top_p - top_n
+let kind = 1
+let level = 0.0
+let frame_slope = 0
+let crossing = 0
+echo "1 $&kind $&level $&frame_slope $&crossing $&clock_edge $&sar $&f1 $&f2 $&f3 $&f4 $&f5 $&f6 $&f7" >> held.txt
+
+* frame 2
+meas tran clock_edge when v(clk)=$&half rise=1 from=71.5n to=73.5n
+meas tran sar_p find v(xmacro.xcore.sar_p) at=79.8n
+meas tran sar_n find v(xmacro.xcore.sar_n) at=79.8n
+let sar = sar_p - sar_n
+meas tran top_p find v(xmacro.xcore.xflash1.top_p) at=74.95n
+meas tran top_n find v(xmacro.xcore.xflash1.top_n) at=74.95n
+let f1 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash2.top_p) at=74.95n
+meas tran top_n find v(xmacro.xcore.xflash2.top_n) at=74.95n
+let f2 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash3.top_p) at=74.95n
+meas tran top_n find v(xmacro.xcore.xflash3.top_n) at=74.95n
+let f3 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash4.top_p) at=74.95n
+meas tran top_n find v(xmacro.xcore.xflash4.top_n) at=74.95n
+let f4 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash5.top_p) at=74.95n
+meas tran top_n find v(xmacro.xcore.xflash5.top_n) at=74.95n
+let f5 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash6.top_p) at=74.95n
+meas tran top_n find v(xmacro.xcore.xflash6.top_n) at=74.95n
+let f6 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash7.top_p) at=74.95n
+meas tran top_n find v(xmacro.xcore.xflash7.top_n) at=74.95n
+let f7 = top_p - top_n
+let kind = 1
+let level = 0.05
+let frame_slope = 0
+let crossing = 0
+echo "2 $&kind $&level $&frame_slope $&crossing $&clock_edge $&sar $&f1 $&f2 $&f3 $&f4 $&f5 $&f6 $&f7" >> held.txt
+
+* frame 3
+meas tran clock_edge when v(clk)=$&half rise=1 from=96.5n to=98.5n
+meas tran sar_p find v(xmacro.xcore.sar_p) at=104.8n
+meas tran sar_n find v(xmacro.xcore.sar_n) at=104.8n
+let sar = sar_p - sar_n
+meas tran top_p find v(xmacro.xcore.xflash1.top_p) at=99.95n
+meas tran top_n find v(xmacro.xcore.xflash1.top_n) at=99.95n
+let f1 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash2.top_p) at=99.95n
+meas tran top_n find v(xmacro.xcore.xflash2.top_n) at=99.95n
+let f2 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash3.top_p) at=99.95n
+meas tran top_n find v(xmacro.xcore.xflash3.top_n) at=99.95n
+let f3 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash4.top_p) at=99.95n
+meas tran top_n find v(xmacro.xcore.xflash4.top_n) at=99.95n
+let f4 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash5.top_p) at=99.95n
+meas tran top_n find v(xmacro.xcore.xflash5.top_n) at=99.95n
+let f5 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash6.top_p) at=99.95n
+meas tran top_n find v(xmacro.xcore.xflash6.top_n) at=99.95n
+let f6 = top_p - top_n
+meas tran top_p find v(xmacro.xcore.xflash7.top_p) at=99.95n
+meas tran top_n find v(xmacro.xcore.xflash7.top_n) at=99.95n
+let f7 = top_p - top_n
+let kind = 2
+let level = 0.0
+let frame_slope = slope
+let crossing = 97.5e-9
+echo "3 $&kind $&level $&frame_slope $&crossing $&clock_edge $&sar $&f1 $&f2 $&f3 $&f4 $&f5 $&f6 $&f7" >> held.txt
+
+rusage time
+.endc
+.end
