@@ -168,9 +168,9 @@ chosen codes takes two more transients, except for comparators whose chosen
 code is 16. The code-16 thresholds are printed before any code is picked, so
 a refused readout still reports the offsets before trim.
 
-The fixture runs with Gear integration. The trapezoidal rule at the default
-tolerance moved the SAR comparator's threshold by one bisection step against
-a reference at reltol 1e-4, while Gear stayed within 0.01 mV of it.
+The fixture runs at reltol 1e-4. At the default 1e-3, with either
+integration method, and at 3e-4 the SAR comparator's thresholds moved by
+0.5 to 2.5 mV against it, which roughly doubles the fixture's CPU time.
 
 6 Performance
 =============

@@ -9,7 +9,9 @@ The architecture was reviewed before any circuit was designed, by reading and
 short arithmetic. Each finding below was fixed in the architecture, and each
 is covered by a unit test or a bench of this repository. Identifiers R1 to R11
 are kept for reference. A second review of the plan, by reading, added the
-cases S1 and S2 (section 2).
+cases S1 and S2 (section 2). The review of the first whole circuit gave F1 to
+F12 (section 3), and a reading of the plan as changed for them gave G1 to G5
+(section 4).
 
 The table lists each finding with its severity, its fix and its coverage.
 
@@ -140,7 +142,175 @@ its status.
        edge falls at the same point of the cycle. With edges that end before
        a comparator fires, and a circuit without mismatch, the ripple bench
        cannot fail.
-     - The ripple bench places the edges 0.2 ns after a falling clock edge,
-       while a comparator decides. A phase sweep over 40 conversions on a
-       fixed-seed mismatch sample with fixture trim codes is not built yet.
-     - ripple bench; the phase sweep is listed in ``signoff/pending``
+     - The ripple bench moves the ripple 1 ns later after each group of five
+       conversions, so its edges visit every nanosecond of the cycle (F6).
+       The bench runs on the nominal circuit at trim codes 16, because the
+       ripple row has no samples.
+     - ripple row at every corner
+
+3 Findings on the first cut
+===========================
+
+The first whole circuit was reviewed after it converted, by reading its
+netlists, benches, documents and sign-off set-up and by short runs that saved
+the SAR comparator's internal nodes. The findings F1 to F12 are listed below
+with the fix made and the test or run that now covers each. Every row and
+bench named here is in the macro's configuration unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - The SAR comparator's fixture sweep was not monotonic near code 16
+       (tt, sample 1: ones to code 11, then 0110111 over codes 12 to 18), so
+       the trim procedure refused it and no residual was measured.
+     - Cause measured first and recorded in the note on the SAR trim carry
+       (doc/failures), then fixed there.
+     - chip bench at every corner and sample (residual row); the failing
+       readout shapes as garbled cases of ``tests/test_trim.py``
+   * - F2
+     - serious
+     - The fixture ran another frame than the whole circuit: the clock
+       stopped after c2, the SAR comparator fired once, decisions were read
+       at other instants than the logic registers them, comparator outputs
+       drove no load and the enables launched early at ss.
+     - The fixture runs the logic itself through d_cosim in trim mode, so
+       every frame has five cycles, the SAR comparator fires in c2, c3 and
+       c4, decisions are read from the raw pins after the logic registers
+       them, and the enables come from the logic with the Liberty
+       clock-to-output of each register. Every comparator drives a kit
+       buffer in the fixture and in adc_core, for both views of the logic.
+     - chip and record benches; ``tests/test_fixture.py``
+   * - F3
+     - serious
+     - The SAR trim units were made with m, so copies shared one mismatch
+       draw.
+     - Every matched device is its own instance, in every block.
+     - ``tests/test_netlists.py`` (no m in the sampler, comparators, array
+       and DAC drivers); chip bench on every sample
+   * - F4
+     - serious
+     - The flash and the SAR might not hold the same sample: reset switches
+       not sized to their plates, no phi_se wire, and a sampler bench with
+       ideal top plates.
+     - Sampler switches sized to their measured plate capacitance, the
+       flash reset switches widened to the SAR's width times the ratio of
+       the plates, phi_se and vcm_t as distributed wires.
+     - held row at every corner
+   * - F5
+     - serious
+     - The SAR preamplifier woke at c2, so the c2 decision that sets the
+       trim had another threshold than the c3 and c4 decisions.
+     - The preamplifier's bias is settled before c2.
+     - sar_decisions row at every corner
+   * - F6
+     - serious
+     - The ripple bench held 0 V, flash comparator 4's own threshold, and
+       its ripple edges fell at one phase of the cycle.
+     - Input at the code-32 centre, 25 conversions in five groups, the
+       ripple delayed by 1 ns after each group so that its edges visit every
+       nanosecond of the cycle.
+     - ripple row at every corner
+   * - F7
+     - serious
+     - dac_parasitic was met on a schematic with a guessed top-plate wire.
+     - The array is drawn (layout/cdac.tcl) and extracted. Every bench of
+       the macro simulates the extracted array, and the array has its own
+       configuration of kind analog.
+     - dac_parasitic row of the macro (extracted array with the SAR
+       comparator's input stage); dac_parasitic row of the array's
+       configuration (array alone), with DRC, LVS and a planted layout fault
+   * - F8
+     - moderate
+     - The flash trim drew its charge from the trim pins, so a pin driven
+       from the rippling supply moved the correction.
+     - Trim pins are logic inputs only, buffered in each comparator.
+     - trim_ripple_flash and trim_ripple_sar rows
+   * - F9
+     - moderate
+     - Only the cdac carried wire loads.
+     - Every net that leaves a block carries a wire from a floorplan sketch
+       (design/wires.py writes design/wires.sp), used by adc_core and by the
+       fixture.
+     - the datasheet's wire-load table; frame and held benches
+   * - F10
+     - moderate
+     - The documents claimed coverage that was not run.
+     - Every figure names the run that made it, or says not run.
+     - reading the documents at each review
+   * - F11
+     - serious
+     - A whole-circuit cycle cost about 6 CPU-s and a fixture trim about
+       30 CPU-minutes, so CI could not trim every sample.
+     - Every bench prints its CPU seconds, and the bridge-band fault moved to
+       the four-conversion frame row. No cheaper simulator setting was kept
+       for the fixture: each one tried moved a threshold by more than 0.2 mV
+       against a reference run.
+     - CPU seconds printed by every bench; CI time in the README
+   * - F12
+     - serious
+     - The record bench took ideal codes at phi_se's half-supply crossing,
+       later than the held sample.
+     - The record bench finds each conversion's held input from the SAR's
+       top-plate difference at its c2, c3 and c4 trip levels, finds the
+       instant where the input had that value, prints the median delay from
+       the clock pin as the aperture delay, and takes ideal codes there.
+     - record bench at every corner; ``tests/test_measures.py``
+
+4 Findings on the changed plan
+==============================
+
+The plan as changed for F1 to F11 was read once more. Its findings G1 to G5
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - moderate
+     - 15 steps of 2.7 mV do not cover four sigma of random offset plus a
+       systematic tap shift.
+     - The reach must cover the measured systematic offset plus four sigma.
+     - chip bench (offset and step of every comparator on every sample);
+       the comparator block benches' reach at every corner
+   * - G2
+     - serious
+     - A trim of about 96 five-cycle frames costs about 36 CPU-minutes, so
+       the first CI targets were out of reach.
+     - CI target of 90 minutes with every sample trimmed; the 30-minute aim
+       is out of reach while the residual row is trimmed on transistors.
+     - CPU seconds printed by every bench; CI time in the README
+   * - G3
+     - serious
+     - Trim inverters on vdd still take the correction from the rippling
+       supply.
+     - Each trim correction is a charge set by vref and capacitor ratios.
+     - trim_ripple_flash and trim_ripple_sar rows
+   * - G4
+     - moderate
+     - A trim_ripple search under 25 MHz ripple converges on no threshold,
+       and the model fault had no row to aim at.
+     - trim_ripple holds vdd 25 mV above and below its value. The
+       model_ramp row comes with the model.
+     - trim_ripple rows; model_ramp is listed in the pending list until the
+       model is built
+   * - G5
+     - serious
+     - A lumped wire capacitance on phi_se shows no skew between the eight
+       top-plate switches.
+     - phi_se and vcm_t are distributed RC lines on met3, each comparator
+       tapping its own place.
+     - held row

@@ -1,16 +1,17 @@
 ==========================================
-Fixture thresholds off by a bisection step
+Comparator thresholds set by the tolerance
 ==========================================
 
 1 Symptom
 =========
 
-The fixture's code-16 search of flash comparators 1, 2 and 3 and the SAR
-comparator was run on one frozen copy of the blocks (tt, no mismatch, the
-five-cycle trim-mode frame) with three simulator settings. With the
-trapezoidal rule at the default reltol of 1e-3 the SAR comparator's threshold
-came out 1.0 mV below a reference run at reltol 1e-4, one whole step of the
-bisection. The flash comparators agreed with the reference within 0.01 mV.
+A comparator threshold found by bisection moved with the simulator's
+tolerance by more than the 0.2 mV that a cheaper setting may cost. Two sets
+of runs show it, each on frozen copies of the blocks at tt without mismatch.
+
+The first was the fixture's code-16 search of flash comparators 1, 2 and 3
+and the SAR comparator with the blocks of the first cut, in the five-cycle
+trim-mode frame (one transient of ten frames).
 
 .. list-table::
    :header-rows: 1
@@ -40,23 +41,52 @@ bisection. The flash comparators agreed with the reference within 0.01 mV.
      - 2.499
      - 424
 
-Each run was one transient of ten frames, and the CPU times were taken on a
-loaded machine, so they compare only roughly.
+The second was the sar_decisions bench (SAR threshold at its c2, c3 and c4
+decisions at trim codes 0, 16 and 31) with the repaired SAR comparator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - c2 at code 16 (mV)
+     - c2 at code 0 (mV)
+     - Worst c3 or c4 against c2 (mV)
+     - CPU (s)
+   * - Gear, reltol 1e-3
+     - 2.117
+     - -50.459
+     - 1.312
+     - 312
+   * - trapezoidal, reltol 3e-4
+     - -0.873
+     - -53.697
+     - 0.937
+     - 372
+   * - trapezoidal, reltol 1e-4 (reference)
+     - 1.624
+     - -51.200
+     - 0.063
+     - 489
+
+CPU times were taken on a loaded machine and compare only roughly.
 
 2 Cause
 =======
 
 A comparator decision near its threshold is a bifurcation, so a small error
-in the held top-plate charge decides it. With the trapezoidal rule the
-integration error on the floating top plates and on the SAR comparator's
-preamplifier outputs, at the default tolerance, was large enough to flip one
-bisection decision of the SAR comparator.
+in the held top-plate charge or in the preamplifier's outputs decides it. At
+reltol 1e-3 the integration error on those floating and high-impedance nodes
+is a fraction of a millivolt at the input, enough to flip one bisection
+decision of the first cut's SAR comparator and to move the repaired one's
+thresholds by 0.5 to 2.5 mV. The flash comparators of the first cut were
+inside 0.01 mV with either method.
 
 3 Fix
 =====
 
-The fixture runs with Gear integration at the default tolerances. It stayed
-within 0.01 mV of the reference on all four thresholds, for about 1.3 times
-the CPU time of the trapezoidal rule and 0.6 times that of the reference.
-The whole-circuit benches keep the trapezoidal rule, because their inputs sit
-at least half an LSB from every threshold or are judged to one code.
+Every deck that searches or sweeps a comparator threshold runs at reltol
+1e-4 with the trapezoidal rule. A run at a 10 ps step cap with Gear agreed
+with it within 0.02 mV (sar_decisions bench, tt). The fixture's CPU time
+roughly doubles for it. The whole-circuit benches keep reltol 1e-3, because
+their inputs sit at least half an LSB from every threshold or are judged to
+one code.
