@@ -15,6 +15,8 @@ from measures import worst_magnitude  # noqa: E402
 from trim import GarbledReadout, pick_code  # noqa: E402
 from trim.procedure import CENTRE_CODE, CODES  # noqa: E402
 
+TRIMMED_SAMPLES = (1,)
+
 
 def with_mismatch(header):
     found = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", Path(header).read_text(), re.MULTILINE)
@@ -31,6 +33,14 @@ def main():
     if not with_mismatch(fixture.header):
         print("note: run without mismatch: the fixture trim runs on the mismatch samples, "
               "and dnl_lsb, missing_codes and sndr_db need the model, which is not built yet")
+        return
+
+    # A trim at reltol 1e-4 costs about an hour of CPU, so CI trims the first
+    # mismatch sample of each corner only.
+    sample = int(os.environ.get("SIGNOFF_SEED") or 0) % 10_000
+    if sample not in TRIMMED_SAMPLES:
+        print(f"note: mismatch sample {sample} is not trimmed: the fixture trims samples "
+              f"{', '.join(map(str, TRIMMED_SAMPLES))} of each corner in CI")
         return
 
     # sweeps, with the thresholds at code 16 searched in the same transients

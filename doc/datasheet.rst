@@ -168,9 +168,10 @@ chosen codes takes two more transients, except for comparators whose chosen
 code is 16. The code-16 thresholds are printed before any code is picked, so
 a refused readout still reports the offsets before trim.
 
-The fixture runs at reltol 1e-4. At the default 1e-3, with either
-integration method, and at 3e-4 the SAR comparator's thresholds moved by
-0.5 to 2.5 mV against it, which roughly doubles the fixture's CPU time.
+The fixture runs at reltol 1e-4, which roughly doubles its CPU time. At the
+default 1e-3 with either integration method, and at 3e-4 with the
+trapezoidal rule, the SAR comparator's thresholds moved by 0.5 to 2.5 mV
+against it.
 
 6 Performance
 =============
@@ -223,3 +224,158 @@ and ff_hot with nominal devices, and at every corner on mismatch sample 1,
 because the fraction of ones crosses 0.5 more than once. The record at those
 corners and the residual row are therefore not measured yet, and both stand
 in the pending list.
+
+7 Floorplan and wire loads
+==========================
+
+Until a block is drawn, every net that leaves it carries a wire estimated
+from the floorplan sketch below (dimensions in um). Only the array's size is
+drawn. The others are estimated from their devices.
+
+.. code-block:: text
+
+    300 +----------------------------------------------------------------+
+        | ref_ladder: res_high_po string, 89 pF of MIM decoupling        |
+        | (vref 23.6, taps 7 x 4.75, vcm_t 32.7 pF), 350 x 140,          |
+        | tap m above comparator m                                       |
+    160 +---------------------------------------+------------------------+
+        | F1 | F2 | F3 | F4 | F5 | F6 | F7      | adc_ctrl 135 x 90,     |
+        | flash_comp 30 x 80 each (x 0..210)    | kit buffers at x = 225 |
+     60 +------+---------+---------+------+-----+-----+------------------+
+        | pins | sampler | sampler |clkgen| sar | cdac 104.6 x 51.1      |
+        | vin  | p and n, mirrored,       | comp| (x 250..355)           |
+        |      | x 57..153                |     |                        |
+      0 +------+---------+---------+------+-----+------------------------+
+    -45 |           cdac_drive under the array's left end                |
+
+The table below lists each net's route. Capacitance is 0.2 fF a um of route
+and at least 10 fF a net, and resistance is the typical sheet resistance of
+the named layer (met1 and met2 0.125, met3 and met4 0.047, met5 0.029 ohm a
+square), not scaled by corner. ``design/wires.py`` writes both this table
+(``--table``) and the wires of ``design/wires.sp``, which split each run into
+pi sections of at most 40 um. phi_se and vcm_t are distributed lines that each
+comparator taps at its own place, so the skew between the eight top-plate
+switches is part of every simulation. The comparator fixture instances the
+same wires.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Layer, width (um)
+     - Length (um)
+     - R to far end (ohm)
+     - C (fF)
+   * - phi_se, to eight comparators
+     - met3, 2
+     - 242
+     - 4.6
+     - 48.4
+   * - vcm_t, to eight comparators
+     - met3, 3
+     - 310
+     - 3.4
+     - 62.0
+   * - samp
+     - met2, 0.28
+     - 85
+     - 37.9
+     - 17.0
+   * - tapc and fire_f, each
+     - met2, 0.28
+     - 217
+     - 87.9
+     - 43.4
+   * - fire_s
+     - met2, 0.28
+     - 30
+     - 13.4
+     - 10.0
+   * - vref to cdac_drive
+     - met4, 4
+     - 230
+     - 2.7
+     - 46.0
+   * - top_p and top_n, array to SAR comparator, each
+     - met5, 1.6
+     - 15
+     - 0.3
+     - 10.0
+   * - taps t1 and t7, t2 and t6, t3 and t5, t4
+     - met2, 1
+     - 200, 140, 80, 20
+     - 23.8, 16.2, 8.8, 1.2
+     - 40, 28, 16, 10
+   * - flash plates of comparators 1 and 7, 2 and 6, 3 and 5, 4, each side
+     - met3, 0.5
+     - 105, 75, 45, 15
+     - 9.9, 7.0, 4.2, 1.4
+     - 21, 15, 10, 10
+   * - cf1 to cf7, comparator to kit buffer
+     - met1, 0.14
+     - 210 down to 30 in steps of 30
+     - 188 down to 27
+     - 42 down to 10
+   * - cs
+     - met1, 0.14
+     - 65
+     - 58
+     - 13
+   * - boosted gate, inside each sampler
+     - met2, 0.5
+     - 40
+     - 10
+     - 10
+
+8 DAC array layout
+==================
+
+The cdac is drawn by ``layout/cdac.tcl`` in Magic from the PDK's
+cap_mim_m3_1 generator, with 2 um by 2 um units. The active array has 16
+columns and 8 rows at a pitch of 5.88 um by 3.60 um. The columns alternate
+P N N P P N N P, so both sides share one centroid, and every group is
+point-symmetric about the array centre. Groups 0 to 6 take column pairs c and
+7 - c of their side. Groups 7, 8, 9 and the dummy unit take the two centre
+columns. A ring of 52 dummy units with both plates on vss surrounds the
+array. The top plates are met4 straps over each column, joined by met5 buses.
+Every bottom-plate net is a met3 bus along the bottom edge, with its pin at
+the left end. The cell is 104.6 um by 51.1 um.
+
+.. image:: cdac_layout.png
+   :alt: Drawn DAC array
+
+The extracted capacitances below come from one Magic extraction of the array
+(``signoff extract signoff/cdac.toml cdac``, capacitance only). The wiring
+from a top plate to every net but its own bottom plates is 30.0 fF on top_p
+and 28.9 fF on top_n, and the wiring from a top plate to its own bottom
+plates adds 50.9 fF (P) and 51.6 fF (N) to the array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - Units
+     - Extracted bottom-plate wiring (fF, P / N side)
+   * - bp0 to bp6, bn0 to bn6
+     - 8 each
+     - 47.3 to 54.6 / 54.6 to 58.1
+   * - bp7, bn7
+     - 4
+     - 47.9 / 51.0
+   * - bp8, bn8
+     - 2
+     - 44.8 / 47.5
+   * - bp9, bn9
+     - 1
+     - 33.8 / 34.7
+   * - bp10, bn10 (dummy unit)
+     - 1
+     - 33.8 / 27.8
+
+The array's own configuration (``signoff/cdac.toml``, kind analog) requires
+zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS
+match, and the top-plate parasitic of the array alone at every corner. In a
+run of ``signoff run signoff/cdac.toml`` the array alone measured 4.6 %,
+3.9 % and 5.6 % at tt, ss_cold and ff_hot (extracted). The row of the
+specification, with the SAR comparator's input stage on the extracted array,
+is judged in the macro's configuration (section 6).

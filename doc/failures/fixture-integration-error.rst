@@ -62,6 +62,11 @@ decisions at trim codes 0, 16 and 31) with the repaired SAR comparator.
      - -53.697
      - 0.937
      - 372
+   * - Gear, reltol 3e-4
+     - 1.622
+     - -51.201
+     - 0.187
+     - 439
    * - trapezoidal, reltol 1e-4 (reference)
      - 1.624
      - -51.200
@@ -86,7 +91,8 @@ inside 0.01 mV with either method.
 
 Every deck that searches or sweeps a comparator threshold runs at reltol
 1e-4 with the trapezoidal rule. A run at a 10 ps step cap with Gear agreed
-with it within 0.02 mV (sar_decisions bench, tt). The fixture's CPU time
-roughly doubles for it. The whole-circuit benches keep reltol 1e-3, because
+with it within 0.02 mV (sar_decisions bench, tt). Gear at reltol 3e-4 came
+within 0.13 mV of it for about 10 % less CPU time, too little to carry a
+second setting. The fixture's CPU time roughly doubles against reltol 1e-3. The whole-circuit benches keep reltol 1e-3, because
 their inputs sit at least half an LSB from every threshold or are judged to
 one code.
