@@ -41,6 +41,12 @@ SEARCH_STEPS = 7
 # integrated from 2 ns to 3 ns, and every input has 2 ns left to settle
 # before the sampling edge that starts c1.
 LEVEL_NS = 1.0
+
+# A flash comparator's trim units charge to vref between tapc's fall in c2
+# and the next sampling edge, so its code changes 1 ns after the c2 edge of
+# the frame before, once that frame's flash decision is registered. The SAR
+# comparator's trim steps in c2 of its own frame, so its code changes in c0.
+FLASH_CODE_NS = -FRAME_NS + 2 * PERIOD_NS + 1.0
 READ_NS = 2.5
 WINDOW_NS = 2.0
 WINDOW_WIDTH_NS = 1.0
@@ -73,7 +79,7 @@ class Fixture:
 
     frames = 1
 
-    def __init__(self, workdir, header, netlist, vdd, vref=1.2, minutes=80, options=""):
+    def __init__(self, workdir, header, netlist, vdd, vref=1.2, minutes=120, options=""):
         self.workdir = Path(workdir)
         self.header = Path(header)
         self.netlist = Path(netlist)
@@ -131,12 +137,12 @@ class Fixture:
 
     # -------------------------------------------------------------- sources
 
-    def _frame_pwl(self, levels, scale):
-        """A PWL of one level a frame, changing LEVEL_NS into c0."""
+    def _frame_pwl(self, levels, scale, at_ns=LEVEL_NS):
+        """A PWL of one level a frame, changing at_ns after the frame's c0 edge."""
         points = [f"0 {levels[0] * scale:.9g}"]
         for frame in range(1, len(levels)):
             if levels[frame] != levels[frame - 1]:
-                start = frame_start_ns(frame) + LEVEL_NS
+                start = frame_start_ns(frame) + at_ns
                 points += [f"{start:.3f}n {levels[frame - 1] * scale:.9g}",
                            f"{start + EDGE_NS:.3f}n {levels[frame] * scale:.9g}"]
         return "pwl(" + " ".join(points) + ")"
@@ -255,7 +261,8 @@ class Fixture:
                 lines.append("xbuf_qs bs 0 0 vdd vdd qs sky130_fd_sc_hd__buf_2")
             for bit in range(5):
                 levels = [(code >> bit) & 1 for code in trim_levels[index]]
-                lines.append(f"Vtrim{index}_{bit} trim{index}_{bit} 0 " + self._frame_pwl(levels, self.vdd))
+                at = LEVEL_NS if index == 7 else FLASH_CODE_NS
+                lines.append(f"Vtrim{index}_{bit} trim{index}_{bit} 0 " + self._frame_pwl(levels, self.vdd, at))
         lines += ["", ".control", *control, ".endc", ".end", ""]
         return "\n".join(lines)
 

@@ -1,244 +1,185 @@
-flash_comp testbench: threshold, trim step and decision delay
+flash_comp testbench: threshold at every trim code, one frame a search step
 * ==============================================================================
-* flash_comp.sp    Flash comparator threshold, trim and delay
+* flash_comp.sp    Flash comparator trim step, monotonicity and reach
 * ==============================================================================
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include design/flash_comp.sp
-.param vdd=1.8
-.temp 27
-.option num_threads=1 noinit
-.csparam vsupply={vdd}
+.include design/sampler.sp
+.include design/ref_ladder.sp
+.include design/clkgen.sp
+.option num_threads=1 klu reltol=1e-4
+
+* ------------------------------------------------------------ search settings
+* Comparator 1 (taps 1 and 7, threshold -0.9 V). Code 0 is searched from
+* 16 guessed steps below the nominal threshold in ten halvings of a 128 mV
+* span. Each later code starts one guessed step above the last result and
+* takes five halvings, so a step within 3.9 mV of the guess is resolved to
+* 0.125 mV. The comparator's threshold depends on its earlier decisions (by
+* about 15 mV at tt after a one against after a zero), so every searched
+* frame follows a frame 60 mV below it, which always reads zero.
+.param nominal  = -0.9
+.param guess    = 3.2m
+.param start    = {-16*guess}
+.param tcq      = {vdd < 1.755 ? 774e-12 : (vdd < 1.845 ? 361e-12 : 243e-12)}
+.csparam step_guess={guess}
+.csparam search_start={start}
 
 * ------------------------------------------------------------ supplies
-Vsup  vdd      0        {vdd}
-Vdut  vdd      vdd_dut  0
-Vref  vref_src 0        1.2
-Rref  vref_src vref     10
+Vsupply    vdd          0  {vdd}
+Vreference vref_source  0  {vref}
+Rreference vref_source  vref_wire  10
+Lreference vref_wire    vref       1n
 
-* ------------------------------------------------------------ ladder
-* Eight equal segments with 2 pF on the taps in use. Comparator 2 takes tap 2
-* (0.3 V) and tap 6 (0.9 V), so its threshold is -0.6 V.
-XL8 vref t7 0 sky130_fd_pr__res_high_po_0p69 l=3.2
-XL7 t7   t6 0 sky130_fd_pr__res_high_po_0p69 l=3.2
-XL6 t6   t5 0 sky130_fd_pr__res_high_po_0p69 l=3.2
-XL5 t5   t4 0 sky130_fd_pr__res_high_po_0p69 l=3.2
-XL4 t4   t3 0 sky130_fd_pr__res_high_po_0p69 l=3.2
-XL3 t3   t2 0 sky130_fd_pr__res_high_po_0p69 l=3.2
-XL2 t2   t1 0 sky130_fd_pr__res_high_po_0p69 l=3.2
-XL1 t1   0  0 sky130_fd_pr__res_high_po_0p69 l=3.2
-XD2 t2 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XD4 t4 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XD6 t6 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* ------------------------------------------------------------ clock
+* Frames of 25 ns from 0, rising edges at 2.5, 7.5 and 12.5 ns. The clock
+* stops after c2, because nothing that the bench reads happens later.
+Vclock clk_source 0 pwl(0 0 2.45n 0 2.55n {vdd} 4.95n {vdd} 5.05n 0 7.45n 0 7.55n {vdd} 9.95n {vdd}
++ 10.05n 0 12.45n 0 12.55n {vdd} 14.95n {vdd} 15.05n 0 25n 0) r=0
+Rclock clk_source clk 50
 
-* ------------------------------------------------------------ input
-* The input is xdiff relative to the nominal threshold, plus pre during the
-* first frame only. pre presets q for the delay runs.
-Vdiff xdiff 0 0
-Vpre  pre   0 0
-Vgate gate  0 PWL(0 1 24.9n 1 25n 0)
-Binp  inp_src 0 V = 0.6 + (-0.6 + v(xdiff) + v(pre)*v(gate))/2
-Binn  inn_src 0 V = 0.6 - (-0.6 + v(xdiff) + v(pre)*v(gate))/2
-Rsp   inp_src inp 50
-Rsn   inn_src inn 50
-
-* ------------------------------------------------------------ sampler model
-* One kit nfet a side, with the gate lifted to input + vdd while samp is high,
-* as the bootstrapped sampler does.
-XSP inp bootp botp 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XSN inn bootn botn 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Bbp bootp 0 V = v(sampg)*(1 + v(inp)/v(vdd))
-Bbn bootn 0 V = v(sampg)*(1 + v(inn)/v(vdd))
-
-* ------------------------------------------------------------ clocks
-* A 25 ns frame with c0 at 0 ns. phi_se falls at 5.1 ns, samp at 5.4 ns, tapc
-* rises at 5.9 ns and fire rises at 7.5 ns, all through kit buffers. A search
-* step stops at the end of c1.
-Vphi  phi_src  0 PULSE({vdd} 0 5.1n 100p 100p 19.8n 25n)
-Vsamp samp_src 0 PULSE({vdd} 0 5.4n 100p 100p 19.7n 25n)
-Vtapc tapc_src 0 PULSE(0 {vdd} 5.9n 100p 100p 3.9n 25n)
-Vfire fire_src 0 PULSE(0 {vdd} 7.4n 100p 100p 2.4n 25n)
-R1 phi_src  phi_in  50
-R2 samp_src samp_in 50
-R3 tapc_src tapc_in 50
-R4 fire_src fire_in 50
-XB1 phi_in  0 0 vdd vdd phi_se sky130_fd_sc_hd__buf_4
-XB2 samp_in 0 0 vdd vdd sampg  sky130_fd_sc_hd__buf_4
-XB3 tapc_in 0 0 vdd vdd tapc   sky130_fd_sc_hd__buf_2
-XB4 fire_in 0 0 vdd vdd fire   sky130_fd_sc_hd__buf_2
+* ------------------------------------------------------------ enables
+* Launched at the logic's clock-to-Q of the corner, through kit buffers.
+Vtrack    track_source    0 pulse(0 {vdd} {2.5n+tcq}  0.1n 0.1n 4.9n 25n)
+Vlate     late_source     0 pulse(0 {vdd} {5n+tcq}    0.1n 0.1n 4.9n 25n)
+Vflash_en flash_en_source 0 pulse(0 {vdd} {7.5n+tcq}  0.1n 0.1n 4.9n 25n)
+Vsar_en   sar_en_source   0 0
+xbuffer_track    track_source    0 0 vdd vdd track    sky130_fd_sc_hd__buf_2
+xbuffer_late     late_source     0 0 vdd vdd late     sky130_fd_sc_hd__buf_2
+xbuffer_flash_en flash_en_source 0 0 vdd vdd flash_en sky130_fd_sc_hd__buf_2
+xbuffer_sar_en   sar_en_source   0 0 vdd vdd sar_en   sky130_fd_sc_hd__buf_2
+xclocks clk track late flash_en sar_en clkd phi_se samp tapc fire_f fire_s vdd 0 clkgen
+Cclkd clkd 0 20f
 
 * ------------------------------------------------------------ trim pins
-Vt0 trim0 0 0
-Vt1 trim1 0 0
-Vt2 trim2 0 0
-Vt3 trim3 0 0
-Vt4 trim4 0 0
+* Code 0 for the first 21 frames, then codes 1 to 31 for ten frames each.
+* Each bit is a kit buffer on vdd, switched 1 ns into c0.
+Vbit0 bit0_source 0 pulse(0 {vdd} 528.5n  0.1n 0.1n 249.9n  500n)
+Vbit1 bit1_source 0 pulse(0 {vdd} 778.5n  0.1n 0.1n 499.9n  1000n)
+Vbit2 bit2_source 0 pulse(0 {vdd} 1278.5n 0.1n 0.1n 999.9n  2000n)
+Vbit3 bit3_source 0 pulse(0 {vdd} 2278.5n 0.1n 0.1n 1999.9n 4000n)
+Vbit4 bit4_source 0 pulse(0 {vdd} 4278.5n 0.1n 0.1n 3999.9n 8000n)
+xbuffer_bit0 bit0_source 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
+xbuffer_bit1 bit1_source 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
+xbuffer_bit2 bit2_source 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
+xbuffer_bit3 bit3_source 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
+xbuffer_bit4 bit4_source 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
 
-* ------------------------------------------------------------ comparator and load
-XDUT botp botn t2 t6 t4 vref phi_se tapc fire trim0 trim1 trim2 trim3 trim4 q vdd_dut 0 flash_comp
-XLOAD q 0 0 vdd vdd qbuf sky130_fd_sc_hd__buf_2
+* ------------------------------------------------------------ search
+* The decision registered at the start of c2 moves the search node in a 1 ns
+* window 20 ns into each even frame: down after a one, up after a zero. 1 nF
+* integrates the step, in amperes, to volts. Odd frames are the 60 mV presets,
+* and the advance to the next code falls in the first preset of that code.
+Vwide    wide    0 pwl(0 0
++ 72.5n 0 72.6n 32m 73.5n 32m 73.6n 0 122.5n 0 122.6n 16m 123.5n 16m 123.6n 0
++ 172.5n 0 172.6n 8m 173.5n 8m 173.6n 0 222.5n 0 222.6n 4m 223.5n 4m 223.6n 0
++ 272.5n 0 272.6n 2m 273.5n 2m 273.6n 0 322.5n 0 322.6n 1m 323.5n 1m 323.6n 0
++ 372.5n 0 372.6n 0.5m 373.5n 0.5m 373.6n 0 422.5n 0 422.6n 0.25m 423.5n 0.25m 423.6n 0
++ 472.5n 0 472.6n 0.125m 473.5n 0.125m 473.6n 0 522.5n 0 522.6n 0.0625m 523.5n 0.0625m 523.6n 0)
+Vnarrow  narrow  0 pwl(0 0
++ 47.5n 0 47.6n 2m 48.5n 2m 48.6n 0 97.5n 0 97.6n 1m 98.5n 1m 98.6n 0
++ 147.5n 0 147.6n 0.5m 148.5n 0.5m 148.6n 0 197.5n 0 197.6n 0.25m 198.5n 0.25m 198.6n 0
++ 247.5n 0 247.6n 0.125m 248.5n 0.125m 248.6n 0 250n 0) td=525n r=0
+Vadvance advance 0 pulse(0 {guess} 547.45n 0.1n 0.1n 0.9n 250n)
+Vpreset  preset  0 pulse(0 -60m 28.5n 0.1n 0.1n 24.9n 50n)
+Csearch  search  0 1n
+Rsearch  search  0 1e12
+Bsearch  0 search I = (v(wide) + v(narrow)) * (v(decision) > {vdd/2} ? -1 : 1) + v(advance)
+
+* ------------------------------------------------------------ input
+* 50 ohm a side around the 0.6 V common mode.
+Binp inp_source 0 V = 0.6 + ({nominal} + {start} + v(search) + v(preset))/2
+Binn inn_source 0 V = 0.6 - ({nominal} + {start} + v(search) + v(preset))/2
+Rinp inp_source inp 50
+Rinn inn_source inn 50
+
+* ------------------------------------------------------------ ladder, samplers and comparator
+xladder   vref t1 t2 t3 t4 t5 t6 t7 vcm_t 0 ref_ladder
+xsample_p inp samp dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 fp1 fp2 fp3 fp4 fp5 fp6 fp7 vdd 0 sampler
+xsample_n inn samp dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 fn1 fn2 fn3 fn4 fn5 fn6 fn7 vdd 0 sampler
+xdut fp1 fn1 t1 t7 vcm_t vref phi_se tapc fire_f trim0 trim1 trim2 trim3 trim4 q vdd 0 flash_comp
+
+* ------------------------------------------------------------ output load and register
 * estimated wire load
 Cwire q 0 20f
-
-* The output latch starts with q low, so every search step and the delay runs
-* see a defined state rather than a metastable one.
-.ic v(xdut.hold)=0 v(xdut.hold_n)={vdd}
+xload     q    0 0 vdd vdd qbuf sky130_fd_sc_hd__buf_2
+xregister clkd qbuf 0 0 vdd vdd decision sky130_fd_sc_hd__dfxtp_1
 
 .control
 set noaskquit
 let fail = 0
-let half = vsupply/2
-let low = 0
-let high = 0
-let mid = 0
-let qv = 0
-let tend = 0
-let taps = 0
+save v(search) v(q) v(decision)
+tran 0.1n 8275n
+* ---------------------------------------------------------- thresholds
+* Read after the last halving of each code.
+let threshold = vector(32)
 let code = 0
-let bit = 0
-let thr0 = 0
-let thr15 = 0
-let thr16 = 0
-let thr31 = 0
-let atten = 0
-
-* ---------------------------------------------------------- threshold searches
-* Twelve halvings of a 300 mV window, one frame up to the end of c1 each.
-foreach c 0 15 16 31
-  let code = $c
-  let bit = code - 2*floor(code/2)
-  alter vt0 dc = bit*vsupply
-  let bit = floor(code/2) - 2*floor(code/4)
-  alter vt1 dc = bit*vsupply
-  let bit = floor(code/4) - 2*floor(code/8)
-  alter vt2 dc = bit*vsupply
-  let bit = floor(code/8) - 2*floor(code/16)
-  alter vt3 dc = bit*vsupply
-  let bit = floor(code/16)
-  alter vt4 dc = bit*vsupply
-  let low = -0.15
-  let high = 0.15
-  repeat 12
-    let mid = (low + high)/2
-    alter vdiff dc = mid
-    save v(q) v(t2) v(t6)
-    tran 20p 10n
-    let tend = time[length(time)-1]
-    if tend < 9.9e-9
-      let fail = 1
-    end
-    let qv = v(q)[length(v(q))-1]
-    let taps = v(t2)[length(v(q))-1] - v(t6)[length(v(q))-1]
-    if qv > half
-      let high = mid
-    else
-      let low = mid
-    end
-    destroy all
+let at = 0
+let found = 0
+while code < 32
+  if code = 0
+    let at = 523.7e-9
+  else
+    let at = 523.7e-9 + 250e-9*code
   end
-  let thr$c = 1000*((low + high)/2 - 0.6 - taps)
-  if high >= 0.149 | low <= -0.149
+  let found = -99
+  meas tran found find v(search) at=$&at
+  if found < -98
     let fail = 1
   end
+  let threshold[code] = 1000*(search_start + found)
+  let code = code + 1
 end
 
-let offset_mv = thr16
-let step_mv = (thr31 - thr0)/31
-let step_msb_mv = thr16 - thr15
-let range_down_mv = thr16 - thr0
-let range_up_mv = thr31 - thr16
-if step_msb_mv <= 0 | step_mv <= 0
+* ---------------------------------------------------------- steps and reach
+* A code's search ends within 0.1 mV of its span edge only when the
+* threshold lies outside it.
+let backward = 0
+let smallest = 1000
+let largest = -1000
+let step = 0
+if abs(threshold[0] - 1000*search_start) > 63.9
   let fail = 1
 end
-echo threshold_code0_mv = $&thr0
-echo threshold_code15_mv = $&thr15
-echo threshold_code16_mv = $&thr16
-echo threshold_code31_mv = $&thr31
+let code = 1
+while code < 32
+  let step = threshold[code] - threshold[code - 1]
+  if abs(step - 1000*step_guess) > 3.8
+    let fail = 1
+  end
+  if step <= 0
+    let backward = backward + 1
+  end
+  if step < smallest
+    let smallest = step
+  end
+  if step > largest
+    let largest = step
+  end
+  let code = code + 1
+end
+let code = 0
+while code < 32
+  let found = threshold[code]
+  echo code $&code threshold $&found mV
+  let code = code + 1
+end
+let offset_mv = threshold[16]
+let trim_step_mv = (threshold[31] - threshold[0])/31
+let trim_step_msb_mv = threshold[16] - threshold[15]
+let trim_reach_down_mv = threshold[16] - threshold[0]
+let trim_reach_up_mv = threshold[31] - threshold[16]
 echo offset_mv = $&offset_mv
-echo trim_step_mv = $&step_mv
-echo trim_step_msb_mv = $&step_msb_mv
-echo trim_range_down_mv = $&range_down_mv
-echo trim_range_up_mv = $&range_up_mv
-
-* ---------------------------------------------------------- steady-state threshold
-* The first frame starts from the operating point, with the tail and cascode
-* nodes where no earlier decision left them. The delay runs need the threshold
-* of a later frame, so code 16 is searched again in the second frame, within
-* 4 mV of the first result.
-alter vt0 dc = 0
-alter vt1 dc = 0
-alter vt2 dc = 0
-alter vt3 dc = 0
-alter vt4 dc = vsupply
-let low = thr16/1000 + 0.6 + taps - 0.004
-let high = thr16/1000 + 0.6 + taps + 0.004
-repeat 7
-  let mid = (low + high)/2
-  alter vdiff dc = mid
-  save v(q)
-  tran 20p 35n
-  let tend = time[length(time)-1]
-  if tend < 34.9e-9
-    let fail = 1
-  end
-  let qv = v(q)[length(v(q))-1]
-  if qv > half
-    let high = mid
-  else
-    let low = mid
-  end
-  destroy all
-end
-let thr_late = 1000*((low + high)/2 - 0.6 - taps)
-let frame_shift_mv = thr_late - thr16
-if high >= thr16/1000 + 0.6 + taps + 0.0039 | low <= thr16/1000 + 0.6 + taps - 0.0039
-  let fail = 1
-end
-echo threshold_late_code16_mv = $&thr_late
-echo first_frame_shift_mv = $&frame_shift_mv
-
-* ---------------------------------------------------------- decision delay
-* Code 16, 1 mV beyond the later-frame threshold, q preset the other way by the
-* first frame.
-let overdrive_mv = 1
-let dly_rise = 0
-let dly_fall = 0
-let energy = 0
-foreach dir 1 -1
-  let mid = (thr_late + $dir*overdrive_mv)/1000 + 0.6 + taps
-  alter vdiff dc = mid
-  alter vpre dc = -0.05*$dir
-  save v(q) v(fire) v(xdut.top_p) v(xdut.top_n) i(vdut)
-  tran 10p 35n
-  meas tran tfire when v(fire)=$&half rise=2
-  if $dir > 0
-    meas tran tq when v(q)=$&half rise=1 td=25n
-    let dly_rise = (tq - tfire)*1e9
-    meas tran supply integ i(vdut) from=10n to=35n
-    let energy = supply*vsupply
-    meas tran top_p find v(xdut.top_p) at=7.3n
-    meas tran top_n find v(xdut.top_n) at=7.3n
-    let atten = abs(top_p - top_n)/abs(mid - 0.6 - taps - 0.05)
-  else
-    meas tran tq when v(q)=$&half fall=1 td=25n
-    let dly_fall = (tq - tfire)*1e9
-  end
-  destroy all
-end
-alter vpre dc = 0
-
-let power_uw = energy/25e-9*1e6
-let input_cap_ff = 53.045*(1/atten - 1)
-if dly_rise <= 0 | dly_fall <= 0 | power_uw <= 0
-  let fail = 1
-end
-echo delay_rise_ns = $&dly_rise
-echo delay_fall_ns = $&dly_fall
-echo power_uw = $&power_uw
-echo plate_attenuation = $&atten
-echo top_plate_cap_ff = $&input_cap_ff
+echo trim_step_mv = $&trim_step_mv
+echo trim_step_msb_mv = $&trim_step_msb_mv
+echo trim_step_min_mv = $&smallest
+echo trim_step_max_mv = $&largest
+echo trim_reach_down_mv = $&trim_reach_down_mv
+echo trim_reach_up_mv = $&trim_reach_up_mv
+echo backward_steps = $&backward
+rusage time
 if fail > 0
-  echo flash_comp bench: a search or measure failed
+  echo flash_comp bench: a search ran out of its span or a measure failed
   quit 1
 end
 quit 0

@@ -28,6 +28,18 @@ def test_readout(entry, order):
         assert pick_code(readout, entry["frames"]) == entry["expect"]
 
 
+@pytest.mark.parametrize("entry", [entry for entry in CASES if entry["name"].startswith("sar_fixture")],
+                         ids=lambda entry: entry["name"])
+def test_sar_fixture_readouts_are_refused(entry):
+    # each measured shape crosses 0.5 three times or more, which no clean step does
+    with pytest.raises(GarbledReadout, match=r"crosses 0\.5 [3-9] times"):
+        pick_code(pairs(entry["ones"]), entry["frames"])
+
+
+def test_sar_fixture_cases_are_present():
+    assert len([entry for entry in CASES if entry["name"].startswith("sar_fixture")]) == 6
+
+
 def test_shuffled_order_gives_same_code():
     entry = next(entry for entry in CASES if entry["name"] == "tie")
     readout = pairs(entry["ones"])

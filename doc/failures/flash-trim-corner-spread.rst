@@ -60,7 +60,9 @@ The devices are listed below.
 | MIM units                   | 72    | 64 array, 4 bridge, 4 bridge shunt          |
 +-----------------------------+-------+---------------------------------------------+
 
-The trim replaced 22 MOSFETs with 46. On each top plate it adds one unit in
+The recharge after tapc falls draws about 0.18 pC a comparator from vref at
+the start of c2, while the DAC settles (estimate from the unit counts, not
+yet simulated in the whole circuit). The trim replaced 22 MOSFETs with 46. On each top plate it adds one unit in
 series with three, about 6.9 fF at tt, where the nfet units added about 15 fF
 to top_n and 9 fF to top_p.
 
@@ -71,12 +73,63 @@ The figures below are schematic simulations of the flash_comp testbench
 (comparator 1 with the real ladder, a sampler pair, clkgen, kit buffers on the
 enables and the pins, a buf_2 and a dfxtp_1 on q), sample 0 unless named.
 The threshold is relative to -0.9 V at the ADC input, searched at every code
-with one frame a step.
+with one frame a step, each searched frame after a preset frame 60 mV below
+it.
 
-RESULTS_TABLE
++---------------+-------+-------+------------+------------+-----------+-----------+--------+-------+
+| Corner,       | Mean  | 15 to | Smallest / | Reach from | Backward  | Code 16   | Search | CPU   |
+| sample        | step  | 16    | largest    | code 16    | steps     | threshold | in     | (s)   |
+|               | (mV)  | (mV)  | step (mV)  | (mV)       |           | (mV)      | span   |       |
++===============+=======+=======+============+============+===========+===========+========+=======+
+| ss_cold, 0    | 3.35  | 3.33  | 3.08/3.58  | -53.5/+50.4| 0         | 1.2       | yes    | 495   |
++---------------+-------+-------+------------+------------+-----------+-----------+--------+-------+
+| tt, 0         | 3.36  | 3.08  | 0.08/6.58  | -53.0/+51.1| 0         | 3.0       | yes    | 487   |
++---------------+-------+-------+------------+------------+-----------+-----------+--------+-------+
+| ff_hot, 0     | 2.78  | 3.08  | -0.68/6.33 | -42.5/+43.6| 3         | -3.6      | no     | 524   |
++---------------+-------+-------+------------+------------+-----------+-----------+--------+-------+
+| tt, 1         | 3.18  | 2.33  | -0.68/7.08 | -49.5/+49.1| 1         | -2.9      | no     | 508   |
++---------------+-------+-------+------------+------------+-----------+-----------+--------+-------+
+| tt, 2         | 3.16  | 0.83  | 0.33/6.83  | -50.5/+47.4| 0         | -5.0      | yes    | 560   |
++---------------+-------+-------+------------+------------+-----------+-----------+--------+-------+
+| tt, 3         | 3.24  | 3.33  | -0.68/7.08 | -50.0/+50.6| 3         | -2.9      | no     | 531   |
++---------------+-------+-------+------------+------------+-----------+-----------+--------+-------+
+| tt, 4         | 2.93  | 3.08  | 0.33/5.83  | -43.7/+47.1| 0         | 5.8       | yes    | 524   |
++---------------+-------+-------+------------+------------+-----------+-----------+--------+-------+
+
+The code-16 thresholds of samples 1 to 4 at tt give a random offset of
+4.8 mV (standard deviation of the four) or 6.0 mV (rms about sample 0).
+Four samples bound sigma only loosely. With the 3.0 mV of sample 0, four
+times 6.0 mV plus the systematic offset is 27 mV, inside the reach.
+
+At ss_cold every search agrees with its neighbours and the steps lie within
+0.25 mV of the mean. At tt and ff_hot single steps scatter by up to 3 mV about
+the mean, and at ff_hot some searches ran out of their span. That scatter
+comes from the comparator's dependence on earlier frames (flash threshold set
+by earlier frames), not from the trim, and the mean steps and reaches at tt
+are the trustworthy figures there. The ff_hot row is not a valid result.
 
 The trim_ripple_flash testbench holds vdd 25 mV above and then below its
 corner value, with the pin buffers on that supply, and searches comparators 1
 and 7 at codes 0 and 31.
 
-RIPPLE_TABLE
+The worst shift is listed below for the testbench as it stands (two preset
+frames before each searched frame, seven halvings of 32 mV at the low
+supply) and for a version with five halvings of 8 mV.
+
++---------+-------------------+-------------------+-------+
+| Corner  | shift_mv, 32 mV   | shift_mv, 8 mV    | CPU   |
+|         | search (mV)       | search (mV)       | (s)   |
++=========+===================+===================+=======+
+| ss_cold | 0.63              | 0.63              | 254   |
++---------+-------------------+-------------------+-------+
+| tt      | 10.1              | 1.38              | 279   |
++---------+-------------------+-------------------+-------+
+| ff_hot  | 14.4              | out of span       | 343   |
++---------+-------------------+-------------------+-------+
+
+At ss_cold, where searches do not depend on their path, the trimmed
+threshold moves by 0.63 mV at most, which is the resolution of the search.
+At tt and ff_hot the two searches of one threshold disagree by up to 10 mV,
+so these figures measure the comparator's dependence on earlier frames and
+not the trim. The trim itself takes no charge from a pin or from vdd. The row
+cannot be judged at tt and ff_hot until that dependence is removed.

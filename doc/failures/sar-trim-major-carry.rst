@@ -103,8 +103,9 @@ The comparator was changed where the runs point:
   decision no longer loads them.
 
 The sar_decisions testbench measured the repaired comparator in the
-trim-mode frame (schematic, nominal sample, reltol 1e-4). The step is the
-average from code 0 to code 31.
+trim-mode frame (nominal sample, reltol 1e-4, the cdac from its extracted
+layout and every other block from its schematic). The step is the average
+from code 0 to code 31.
 
 +---------+-----------+--------------------+------------------+----------------------+
 | Corner  | Step (mV) | Reach from code 16 | Offset at 16     | c3, c4 against c2    |
@@ -115,6 +116,14 @@ average from code 0 to code 31.
 +---------+-----------+--------------------+------------------+----------------------+
 | ff_hot  | 3.02      | -48.3 / +45.1 mV   | +0.62 mV         | 0.06 mV at most      |
 +---------+-----------+--------------------+------------------+----------------------+
+
+Each code was also searched from the one below it (one bisection of five
+frames a code, schematic blocks of the committed tree, nominal sample). Every
+step from code 0 to code 31 lay between 3.16 and 3.41 mV at tt and between
+3.29 and 3.41 mV at ff_hot, so the trim is monotonic at every code there.
+These runs take the cdac schematic with its wire estimate, where the
+sar_decisions runs above took the cdac's extracted layout, and their step is
+about 7 % larger.
 
 5 Simulation accuracy
 =====================

@@ -71,13 +71,14 @@ bench alone at typical (`signoff sim`, schematic) printed 0.8998 mW.
 ## 3 Set-up and use
 
 Two commands do all the set-up. Both need the machine's ngspice, Icarus
-Verilog, Yosys and the SKY130 PDK under `$PDK_ROOT`, and the sign-off tool
-`signoff`, which this project needs and does not contain.
+Verilog, Yosys, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`,
+and the sign-off tool `signoff`, which this project needs and does not
+contain.
 
 | Command | What it does |
 |---|---|
-| `make run` | Builds the logic, trims every comparator on the transistor fixture at typical, converts 24 samples of an 18.33 MHz tone on the whole circuit and writes `build/run/record.png` (about 35 minutes on one core) |
-| `make test` | What CI runs: the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make run` | Builds the logic and the array layout, trims every comparator on the transistor fixture at typical, converts 24 samples of an 18.33 MHz tone on the whole circuit and writes `build/run/record.png` (about an hour on one core) |
+| `make test` | What CI runs: the unit tests, then `signoff run` on every configuration in `signoff/` (the drawn array's, then the macro's), then prints `signoff/pending` |
 
 `.ci/run` installs the packages that the tests use and then calls
 `make test`. numpy is not pinned in `requirements.txt`, because the machine's
@@ -96,13 +97,14 @@ The repository keeps one block a file.
 
 | Folder | Contents |
 |---|---|
-| `design/` | Hand-written SPICE of every block, `adc_core`, the two top views `foreflash_sar` (logic through d_cosim) and `foreflash_sar_gates` (logic as kit cells) |
+| `design/` | Hand-written SPICE of every block, the wire loads of the floorplan sketch (`wires.sp`, written by `wires.py`), `adc_core`, the two top views `foreflash_sar` (logic through d_cosim) and `foreflash_sar_gates` (logic as kit cells) |
+| `layout/` | The Magic script that draws the DAC array, and the script that plots it |
 | `rtl/` | `adc_ctrl.sv`, its d_cosim wrapper, the Yosys script and the kit-cell netlist writer |
 | `benches/` | ngspice decks and command benches, the comparator fixture and the measurement code |
 | `trim/` | The trim procedure for the production tester |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The macro's sign-off configuration, the drawn array's configuration, the locked limits and the pending list |
 | `tests/` | Unit tests, their cases (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `doc/` | The datasheet, the design review table and the notes on design failures |
+| `doc/` | The datasheet, the design review table, the crossed-corner runs and the notes on design failures |
 
 ## 5 CI time
 
