@@ -5,7 +5,7 @@
 
 * ------------------------------------------------------------ top-plate reset
 * Driven straight from phi_se, which defines the sampling instant.
-XRP top_p phi_se vcm_t vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58       $ 15x the flash switch for 15x the load, same R x C
+XRP top_p phi_se vcm_t vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58       $ reference width for a 717 fF plate with the array and wire; the flash resets scale from it
 XRN top_n phi_se vcm_t vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58       $ matched to XRP
 
 * ------------------------------------------------------------ bias from vref
