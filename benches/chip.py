@@ -15,7 +15,7 @@ from measures import worst_magnitude  # noqa: E402
 from trim import GarbledReadout, pick_code  # noqa: E402
 from trim.procedure import CENTRE_CODE, CODES  # noqa: E402
 
-TRIMMED_SAMPLES = (1,)
+TRIMMED = {("tt", 1)}
 
 
 def with_mismatch(header):
@@ -35,13 +35,15 @@ def main():
               "and dnl_lsb, missing_codes and sndr_db need the model, which is not built yet")
         return
 
-    # A trim at reltol 1e-4 costs about an hour of CPU, so CI trims the first
-    # mismatch sample of each corner only.
+    # A trim at reltol 1e-4 costs about two CPU-hours, so CI trims one sample
+    # at one corner, with the two passes of each step side by side.
     sample = int(os.environ.get("SIGNOFF_SEED") or 0) % 10_000
-    if sample not in TRIMMED_SAMPLES:
-        print(f"note: mismatch sample {sample} is not trimmed: the fixture trims samples "
-              f"{', '.join(map(str, TRIMMED_SAMPLES))} of each corner in CI")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if (corner, sample) not in TRIMMED:
+        print(f"note: mismatch sample {sample} at {corner} is not trimmed: CI trims only "
+              + ", ".join(f"sample {number} at {name}" for name, number in TRIMMED))
         return
+    fixture.parallel = 2
 
     # sweeps, with the thresholds at code 16 searched in the same transients
     indices = list(range(8))

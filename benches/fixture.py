@@ -18,6 +18,7 @@ circuit. Comparators 1 to 4 and the SAR comparator are swept in one pass,
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from deck import expand
@@ -87,6 +88,7 @@ class Fixture:
         self.vref = float(vref)
         self.minutes = minutes
         self.options = options
+        self.parallel = 1
         self.runs = 0
         self.trim_codes = {index: CENTRE_CODE for index in range(8)}
         self.search_centre = True
@@ -114,14 +116,16 @@ class Fixture:
         offsets at code 16 costs no further run.
         """
         codes = list(codes)
-        readouts = {}
+        jobs = []
         for swept, searched in zip(SWEEP_PASSES, SEARCH_PASSES):
             swept = [index for index in swept if index in indices]
             searched = [index for index in searched if index in indices] if self.search_centre else []
             if swept:
-                found, offsets = self._run_pass(swept, codes, {index: CENTRE_CODE for index in searched})
-                readouts.update(found)
-                self.centre_offsets.update(offsets)
+                jobs.append((swept, codes, {index: CENTRE_CODE for index in searched}))
+        readouts = {}
+        for found, offsets in self._run_passes(jobs):
+            readouts.update(found)
+            self.centre_offsets.update(offsets)
         return readouts
 
     def threshold_error_mv(self, codes):
@@ -129,11 +133,21 @@ class Fixture:
         in a sweep's transient cost no further run."""
         errors = {index: self.centre_offsets[index] for index, code in codes.items()
                   if code == CENTRE_CODE and index in self.centre_offsets}
+        jobs = []
         for searched in SEARCH_PASSES:
             chosen = {index: code for index, code in codes.items() if index in searched and index not in errors}
             if chosen:
-                errors.update(self._run_pass([], [], chosen)[1])
+                jobs.append(([], [], chosen))
+        for _, found in self._run_passes(jobs):
+            errors.update(found)
         return errors
+
+    def _run_passes(self, jobs):
+        """Results of each pass in jobs, run parallel at a time."""
+        if self.parallel < 2 or len(jobs) < 2:
+            return [self._run_pass(*job) for job in jobs]
+        with ThreadPoolExecutor(max_workers=self.parallel) as pool:
+            return list(pool.map(lambda job: self._run_pass(*job), jobs))
 
     # -------------------------------------------------------------- sources
 

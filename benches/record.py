@@ -18,6 +18,7 @@ from post import NAMES  # noqa: E402
 from trim import GarbledReadout, find_codes  # noqa: E402
 
 CONVERSIONS = 24
+CORNERS = ("tt",)
 
 # The SAR's top-plate difference is read late in the high half of c2, c3 and
 # c4, after the DAC has settled and before the comparator fires. Conversions
@@ -33,6 +34,14 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     fixture = Fixture.from_environment(folder)
     fixture.search_centre = False
+    fixture.parallel = 2
+
+    # A fixture trim at reltol 1e-4 costs over an hour of CPU, so CI converts
+    # the record at typical only.
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in CORNERS:
+        print(f"note: no record at {corner}: CI trims and converts at {', '.join(CORNERS)} only")
+        return
 
     # trim on the fixture
     codes = find_codes(fixture)

@@ -40,21 +40,29 @@ run from copies with only those lines taken out, so that each crossing's
 models, temperature and supply applied. The other benches were run as they
 are.
 
-The comparator netlists were electrically the same in every run. The
-comparator benches were taken as they stood when each run started, and are
+The comparators and their benches were changing while these runs were
+made, so each run took the files as they stood when it started. The flash
+comparator netlist was the same in every run except trim_ripple_flash at
+sf_hot and the last held runs, which ran design/flash_comp.sp
+a6df5ebc8afeacbc7b8e6d19e0db90a5 (1.6 um resets and a new output stage).
+The others ran
+49fbb6a3656ffeb73803fb507ad68413, or 4aadcfcc5f0f473ef22e86922d49db5a,
+which differs only in comments. The SAR comparator netlist was the same in
+every run (design/sar_comp.sp e6f4e1e75a6821533d64eb86b0698b8b), apart from
+two device names in the frame and parasitic runs. The comparator benches are
 listed below by the md5 sum of the bench file.
 
-+-------------------+----------------------------------+---------------------------------------------+
-| Bench             | md5 sum                          | Runs                                        |
-+===================+==================================+=============================================+
-| sar_decisions.py  | 952a36e7588fc9d202c279d87e0fa86d | all four crossings                          |
-+-------------------+----------------------------------+---------------------------------------------+
-| trim_ripple_sar.py| 0b16ab2ae2dde7c11b3969cbe1b4e65a | all four crossings                          |
-+-------------------+----------------------------------+---------------------------------------------+
-| trim_ripple_flash | 8f81c25ab6ce0673941507c566773725 | ss_cold_rc_low, ff_hot_low_supply           |
-| .sp               +----------------------------------+---------------------------------------------+
-|                   | 543a8ea46447483865ad62ee16f1e6ad | fs_cold, sf_hot (longer search)             |
-+-------------------+----------------------------------+---------------------------------------------+
++----------------------+----------------------------------+-----------------------------------+
+| Bench                | md5 sum                          | Runs                              |
++======================+==================================+===================================+
+| sar_decisions.py     | 952a36e7588fc9d202c279d87e0fa86d | all four crossings                |
++----------------------+----------------------------------+-----------------------------------+
+| trim_ripple_sar.py   | 0b16ab2ae2dde7c11b3969cbe1b4e65a | all four crossings                |
++----------------------+----------------------------------+-----------------------------------+
+| trim_ripple_flash.sp | 8f81c25ab6ce0673941507c566773725 | ss_cold_rc_low, ff_hot_low_supply |
++                      +----------------------------------+-----------------------------------+
+|                      | 543a8ea46447483865ad62ee16f1e6ad | fs_cold, sf_hot (longer search)   |
++----------------------+----------------------------------+-----------------------------------+
 
 Both SAR command benches used sar_frame.py 494d07024931e62bc9ea952d57052e3f
 and measures.py ff957bdd4386889f21168205b375873e.
@@ -67,100 +75,110 @@ crossing. A bar is either a row of the macro's configuration or the block's
 own budget from the architecture (sections 5.1 and 5.2), and "fail" marks a
 figure outside it. Figures without a bar are datasheet figures.
 
-+-------------------+----------------------------+----------+----------------+-------------------+-------------+-----------+
-| Bench             | Figure                     | Bar      | ss_cold_rc_low | ff_hot_low_supply | fs_cold     | sf_hot    |
-+===================+============================+==========+================+===================+=============+===========+
-| sampler           | RC lag, worst (ps)         | 100 max  | 74.6           | 95.7              | 92.8        | 72.4      |
-+                   +----------------------------+----------+----------------+-------------------+-------------+-----------+
-|                   | RC lag spread (ps)         | 10 max   | 5.62           | 10.43 fail        | 5.83        | 5.83      |
-+                   +----------------------------+----------+----------------+-------------------+-------------+-----------+
-|                   | Held spread (mV)           |          | 0.16           | 0.40              | 0.13        | 0.11      |
-+                   +----------------------------+----------+----------------+-------------------+-------------+-----------+
-|                   | Boosted gate, lowest (V)   |          | 1.400          | 1.454             | 1.458       | 1.551     |
-+                   +----------------------------+----------+----------------+-------------------+-------------+-----------+
-|                   | Oxide voltage, largest (V) |          | 1.724          | 1.718             | 1.722       | 1.901     |
-+-------------------+----------------------------+----------+----------------+-------------------+-------------+-----------+
-| ref_ladder        | Tap memory (mV)            | 1 max    | 0.128          | 0.035             | 0.047       | 0.037     |
-+                   +----------------------------+----------+----------------+-------------------+-------------+-----------+
-|                   | vcm_t at decision (mV)     | 1 max    | 0.270          | 0.282             | 0.256       | 0.335     |
-+                   +----------------------------+----------+----------------+-------------------+-------------+-----------+
-|                   | Tap error bound (mV)       |          | 9.59           | 12.09             | 11.79       | 9.60      |
-+-------------------+----------------------------+----------+----------------+-------------------+-------------+-----------+
-| dac_settle        | Settling, worst (ps)       | 900 max  | 1439 fail      | 711               | 948 fail    | 698       |
-+                   +----------------------------+----------+----------------+-------------------+-------------+-----------+
-|                   | Break before make (ps)     | above 0  | 28.1           | 25.0              | 26.3        | 23.0      |
-+                   +----------------------------+----------+----------------+-------------------+-------------+-----------+
-|                   | vref droop (mV)            |          | 14.8           | 20.2              | 18.6        | 21.1      |
-+-------------------+----------------------------+----------+----------------+-------------------+-------------+-----------+
-| clkgen            | Own range checks           | pass     | pass           | pass              | pass        | pass      |
-+                   +----------------------------+----------+----------------+-------------------+-------------+-----------+
-|                   | Aperture delay (ns)        |          | 0.360          | 0.295             | 0.328       | 0.286     |
-+                   +----------------------------+----------+----------------+-------------------+-------------+-----------+
-|                   | phi_se to samp (ns)        | 0.15 min | 0.391          | 0.279             | 0.287       | 0.303     |
-+                   +----------------------------+----------+----------------+-------------------+-------------+-----------+
-|                   | tapc after clock edge (ns) |          | 1.643          | 1.161             | 1.232       | 1.220     |
-+-------------------+----------------------------+----------+----------------+-------------------+-------------+-----------+
-| parasitic         | Top-plate parasitic (%)    | 20 max   | 13.67          | 10.67             | 10.80       | 13.38     |
-+-------------------+----------------------------+----------+----------------+-------------------+-------------+-----------+
-| frame             | Wrong codes of four        | 0        | 0              | 0                 | 0           | 0         |
-+-------------------+----------------------------+----------+----------------+-------------------+-------------+-----------+
-| held, resets      | Flash minus SAR (mV)       | 3 max    | no value,      | 4.92 fail         | 164.65 fail | 0.79      |
-| of 1.6 um         |                            |          | fail           |                   |             |           |
-+-------------------+----------------------------+----------+----------------+-------------------+-------------+-----------+
-| held, resets      | Flash minus SAR (mV)       | 3 max    | no value,      | 16.65 fail        | 181.43 fail | 6.95 fail |
-| of 1 um           |                            |          | fail           |                   |             |           |
-+-------------------+----------------------------+----------+----------------+-------------------+-------------+-----------+
-| sar_decisions     | c3, c4 against c2 (mV)     | 1 max    | 0.062          | no value          | no value    | no value  |
-+                   +----------------------------+----------+----------------+-------------------+-------------+-----------+
-|                   | Offset, code 16 (mV)       |          | 0.62           | no value          | no value    | no value  |
-+                   +----------------------------+----------+----------------+-------------------+-------------+-----------+
-|                   | Trim step (mV)             | 2.7 to 4 | 3.015          | no value          | no value    | no value  |
-+                   +----------------------------+----------+----------------+-------------------+-------------+-----------+
-|                   | Reach down (mV)            | 40 min   | 48.3           | no value          | no value    | no value  |
-+                   +----------------------------+----------+----------------+-------------------+-------------+-----------+
-|                   | Reach up (mV)              | 40 min   | 45.1           | no value          | no value    | no value  |
-+-------------------+----------------------------+----------+----------------+-------------------+-------------+-----------+
-| trim_ripple_sar   | Threshold shift (mV)       | 2 max    | 0.062          | no value          | no value    | no value  |
-+-------------------+----------------------------+----------+----------------+-------------------+-------------+-----------+
-| trim_ripple_flash | Threshold shift (mV)       | 2 max    | 0.375          | no value          | no value    | no value  |
-+-------------------+----------------------------+----------+----------------+-------------------+-------------+-----------+
++-------------------+----------------------------+----------+----------------+-------------------+-------------+-------------+
+| Bench             | Figure                     | Bar      | ss_cold_rc_low | ff_hot_low_supply | fs_cold     | sf_hot      |
++===================+============================+==========+================+===================+=============+=============+
+| sampler           | RC lag, worst (ps)         | 100 max  | 74.6           | 95.7              | 92.8        | 72.4        |
++                   +----------------------------+----------+----------------+-------------------+-------------+-------------+
+|                   | RC lag spread (ps)         | 10 max   | 5.62           | 10.43 fail        | 5.83        | 5.83        |
++                   +----------------------------+----------+----------------+-------------------+-------------+-------------+
+|                   | Held spread (mV)           |          | 0.16           | 0.40              | 0.13        | 0.11        |
++                   +----------------------------+----------+----------------+-------------------+-------------+-------------+
+|                   | Boosted gate, lowest (V)   |          | 1.400          | 1.454             | 1.458       | 1.551       |
++                   +----------------------------+----------+----------------+-------------------+-------------+-------------+
+|                   | Oxide voltage, largest (V) |          | 1.724          | 1.718             | 1.722       | 1.901       |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+-------------+
+| ref_ladder        | Tap memory (mV)            | 1 max    | 0.128          | 0.035             | 0.047       | 0.037       |
++                   +----------------------------+----------+----------------+-------------------+-------------+-------------+
+|                   | vcm_t at decision (mV)     | 1 max    | 0.270          | 0.282             | 0.256       | 0.335       |
++                   +----------------------------+----------+----------------+-------------------+-------------+-------------+
+|                   | Tap error bound (mV)       |          | 9.59           | 12.09             | 11.79       | 9.60        |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+-------------+
+| dac_settle        | Settling, worst (ps)       | 900 max  | 1439 fail      | 711               | 948 fail    | 698         |
++                   +----------------------------+----------+----------------+-------------------+-------------+-------------+
+|                   | Break before make (ps)     | above 0  | 28.1           | 25.0              | 26.3        | 23.0        |
++                   +----------------------------+----------+----------------+-------------------+-------------+-------------+
+|                   | vref droop (mV)            |          | 14.8           | 20.2              | 18.6        | 21.1        |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+-------------+
+| clkgen            | Own range checks           | pass     | pass           | pass              | pass        | pass        |
++                   +----------------------------+----------+----------------+-------------------+-------------+-------------+
+|                   | Aperture delay (ns)        |          | 0.360          | 0.295             | 0.328       | 0.286       |
++                   +----------------------------+----------+----------------+-------------------+-------------+-------------+
+|                   | phi_se to samp (ns)        | 0.15 min | 0.391          | 0.279             | 0.287       | 0.303       |
++                   +----------------------------+----------+----------------+-------------------+-------------+-------------+
+|                   | tapc after clock edge (ns) |          | 1.643          | 1.161             | 1.232       | 1.220       |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+-------------+
+| parasitic         | Top-plate parasitic (%)    | 20 max   | 13.67          | 10.67             | 10.80       | 13.38       |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+-------------+
+| frame             | Wrong codes of four        | 0        | 0              | 0                 | 0           | 0           |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+-------------+
+| held, resets      | Flash minus SAR (mV)       | 3 max    | no value,      | 4.92 fail         | 164.65 fail | 0.79        |
+| of 1.6 um         |                            |          | fail           |                   |             |             |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+-------------+
+| held, resets      | Flash minus SAR (mV)       | 3 max    | no value,      | 16.65 fail        | 181.43 fail | 6.95 fail   |
+| of 1 um           |                            |          | fail           |                   |             |             |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+-------------+
+| held, design      | Flash minus SAR (mV)       | 3 max    | no value,      | 4.92 fail         | 164.64 fail | 0.79        |
+| files, 1.6 um     |                            |          | fail           |                   |             |             |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+-------------+
+| sar_decisions     | c3, c4 against c2 (mV)     | 1 max    | 0.062          | 0.063             | 0.063       | 0.063       |
++                   +----------------------------+----------+----------------+-------------------+-------------+-------------+
+|                   | Offset, code 16 (mV)       |          | 0.62           | 0.87              | 0.87        | 0.61        |
++                   +----------------------------+----------+----------------+-------------------+-------------+-------------+
+|                   | Trim step (mV)             | 2.7 to 4 | 3.015          | 3.111             | 3.103       | 3.015       |
++                   +----------------------------+----------+----------------+-------------------+-------------+-------------+
+|                   | Reach down (mV)            | 40 min   | 48.3           | 49.8              | 49.6        | 48.3        |
++                   +----------------------------+----------+----------------+-------------------+-------------+-------------+
+|                   | Reach up (mV)              | 40 min   | 45.1           | 46.6              | 46.6        | 45.1        |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+-------------+
+| trim_ripple_sar   | Threshold shift (mV)       | 2 max    | 0.062          | 0.062             | 0.062       | 0.187       |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+-------------+
+| trim_ripple_flash | Threshold shift (mV)       | 2 max    | 0.375          | 1.125             | 0.625       | 10.625 fail |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+-------------+
 
 The frame bench converts four code centres (5, 26, 43 and 60) with trim
-codes 16. The held bench ran twice. The flash comparator's top-plate resets
-(XRP and XRN) are 1 um wide in the design files that were run, and the held
-bench needs them 1.6 um wide (Flash comparators sampling before the SAR,
-section 3), so the first held run used a copy of the flash comparator
+codes 16. The held bench needs the flash comparator's top-plate resets (XRP
+and XRN) 1.6 um wide (Flash comparators sampling before the SAR, section 3),
+and the design files had 1 um resets when these runs began, so the held
+bench ran three times. The first run used a copy of the flash comparator
 netlist with 1.6 um resets and nothing else changed. The second used the
-design files as they are.
+design files with 1 um resets (flash_comp.sp 4aadcfcc at ss_cold_rc_low and
+ff_hot_low_supply, 49fbb6a3 at fs_cold and sf_hot). The third used the
+design files once the resets had been widened to 1.6 um (flash_comp.sp
+a6df5ebc, which also has a new output stage).
 
 The CPU time of each run, for the whole ``signoff sim`` command, is listed
-below in seconds.
+below in seconds. The last held runs give ngspice's own time, except at
+ss_cold_rc_low.
 
-+-------------------+----------------+-------------------+---------+---------+
-| Bench             | ss_cold_rc_low | ff_hot_low_supply | fs_cold | sf_hot  |
-+===================+================+===================+=========+=========+
-| sampler           | 9              | 10                | 8       | 9       |
-+-------------------+----------------+-------------------+---------+---------+
-| ref_ladder        | 22             | 20                | 22      | 23      |
-+-------------------+----------------+-------------------+---------+---------+
-| dac_settle        | 15             | 14                | 14      | 16      |
-+-------------------+----------------+-------------------+---------+---------+
-| clkgen            | 14             | 13                | 15      | 13      |
-+-------------------+----------------+-------------------+---------+---------+
-| parasitic         | 3              | 4                 | 4       | 4       |
-+-------------------+----------------+-------------------+---------+---------+
-| frame             | 156            | 132               | 146     | 146     |
-+-------------------+----------------+-------------------+---------+---------+
-| held, 1.6 um      | 143            | 132               | 129     | 123     |
-+-------------------+----------------+-------------------+---------+---------+
-| held, 1 um        | 134            | 116               | 143     | 132     |
-+-------------------+----------------+-------------------+---------+---------+
-| sar_decisions     | 634            | not run           | not run | not run |
-+-------------------+----------------+-------------------+---------+---------+
-| trim_ripple_sar   | 332            | not run           | not run | not run |
-+-------------------+----------------+-------------------+---------+---------+
-| trim_ripple_flash | 318            | not run           | not run | not run |
-+-------------------+----------------+-------------------+---------+---------+
++-------------------+----------------+-------------------+---------+--------+
+| Bench             | ss_cold_rc_low | ff_hot_low_supply | fs_cold | sf_hot |
++===================+================+===================+=========+========+
+| sampler           | 9              | 10                | 8       | 9      |
++-------------------+----------------+-------------------+---------+--------+
+| ref_ladder        | 22             | 20                | 22      | 23     |
++-------------------+----------------+-------------------+---------+--------+
+| dac_settle        | 15             | 14                | 14      | 16     |
++-------------------+----------------+-------------------+---------+--------+
+| clkgen            | 14             | 13                | 15      | 13     |
++-------------------+----------------+-------------------+---------+--------+
+| parasitic         | 3              | 4                 | 4       | 4      |
++-------------------+----------------+-------------------+---------+--------+
+| frame             | 156            | 132               | 146     | 146    |
++-------------------+----------------+-------------------+---------+--------+
+| held, 1.6 um      | 143            | 132               | 129     | 123    |
++-------------------+----------------+-------------------+---------+--------+
+| held, 1 um        | 134            | 116               | 143     | 132    |
++-------------------+----------------+-------------------+---------+--------+
+| held, design      | 129            | 123               | 136     | 121    |
+| files (ngspice)   |                |                   |         |        |
++-------------------+----------------+-------------------+---------+--------+
+| sar_decisions     | 634            | 536               | 520     | 513    |
++-------------------+----------------+-------------------+---------+--------+
+| trim_ripple_sar   | 332            | 297               | 309     | 313    |
++-------------------+----------------+-------------------+---------+--------+
+| trim_ripple_flash | 318            | 308               | 343     | 280    |
++-------------------+----------------+-------------------+---------+--------+
 
 3 Failures
 ==========
@@ -171,8 +189,8 @@ below in seconds.
 The worst settling time is the c3 swap, in which group 7 moves from vref to
 vss and group 8 the other way. It misses the 0.9 ns budget at
 ss_cold_rc_low (1439 ps) and fs_cold (948 ps). The miss does not come from
-the crossings. The same bench at the locked corners, in the same set-up,
-reads 1547 ps at ss_cold, 790 ps at tt and 576 ps at ff_hot. With the
+the crossings. Nominal runs of the same bench at the locked corners, in the
+same set-up, read 1547 ps at ss_cold, 790 ps at tt and 576 ps at ff_hot. With the
 schematic array in place of the extracted one (``--schematic``) it reads
 608 ps at ss_cold and 521 ps at ss_cold_rc_low. The extracted array
 therefore slows the swaps by a factor of about 2.5, and the budget is missed
@@ -193,18 +211,21 @@ The held spread over the 18 outputs is 0.40 mV.
 3.3 Held difference
 -------------------
 
-With 1.6 um resets the held row is met at sf_hot (0.79 mV), and with the
-1 um resets of the design files it is missed there (6.95 mV). At the three
+With 1.6 um resets the held row is met at sf_hot (0.79 mV), and with
+1 um resets it is missed there (6.95 mV). The design files with their
+widened resets read the same as the copy at every crossing, to 0.01 mV. At the three
 crossings with a 1.71 V supply the bench cannot measure what it is meant
 to. It reads the flash top plates 2.45 ns after the sampling edge, 50 ps
 before the falling clock edge, and assumes that the plates have settled onto
 their taps by then. A copy of the bench that also saves comparator 4's
 nodes showed tapc rising 2.34 ns after the sampling edge at ss_cold_rc_low,
 1.95 ns at fs_cold and 1.96 ns at ff_hot_low_supply, so the plates are
-still moving at the read. At fs_cold that gives 164.6 mV, and at
+still moving at the read. The clkgen bench, whose enables arrive 0.35 ns
+after their clock edges, puts tapc 1.23 to 1.64 ns after the edge, while in
+the whole circuit the enables come later through the logic. At fs_cold that gives 164.6 mV, and at
 ss_cold_rc_low the plates have hardly moved, so the static frames show no
 gain and the post-processing refuses the record (top-plate gain -0.031).
-The same copy at the locked ss_cold is refused in the same way (gain
+A run of the same copy at the locked ss_cold is refused in the same way (gain
 -0.046), so this is not limited to the crossings.
 
 Read 50 ps before comparator 4's own fire edge instead (taken from the same
@@ -222,12 +243,39 @@ than the SAR.
 3.4 Comparator benches
 ----------------------
 
-The SAR comparator's c3 and c4 thresholds stay within 0.07 mV of its c2
-threshold, and both trimmed thresholds move by no more than 0.07 mV with
-the supply held 25 mV above and below its value. Its offset, step and reach
-follow the passives corner rather than the devices. The two crossings with
-high resistors and capacitors (ff_hot_low_supply and fs_cold) give the same
-thresholds to within the 0.06 mV search step. The flash comparators' trimmed
-thresholds move by at most SHIFT_FLASH. The trim_ripple_flash bench sets the
-logic bridges' clock-to-output delay from the supply alone, so at
-ff_hot_low_supply it uses the slow value (774 ps) with fast devices.
+The SAR comparator meets both of its rows at every crossing. Its c3 and c4
+thresholds stay within 0.07 mV of its c2 threshold, and its trimmed
+thresholds move by at most 0.19 mV with the supply held 25 mV above and
+below its value. Its offset, step and reach follow the passives corner
+rather than the devices, and the two crossings with high resistors and
+capacitors (ff_hot_low_supply and fs_cold) give the same thresholds to
+within the 0.06 mV search step.
+
+The flash comparators' trimmed thresholds move by 0.38 to 1.13 mV at the
+three 1.71 V crossings and by 10.63 mV at sf_hot, against the 2 mV row. The
+thresholds of comparators 1 (-0.9 V) and 7 (+0.9 V) in the sf_hot run are
+listed below, each relative to its nominal threshold.
+
++------------+-----------+--------------------------------+---------------------------+
+| Comparator | Trim code | Threshold, vdd 25 mV high (mV) | Shift, vdd 25 mV low (mV) |
++============+===========+================================+===========================+
+| 1          | 0         | -48.33                         | +9.88                     |
++            +-----------+--------------------------------+---------------------------+
+|            | 31        | +46.62                         | -10.63                    |
++------------+-----------+--------------------------------+---------------------------+
+| 7          | 0         | -42.08                         | -9.88                     |
++            +-----------+--------------------------------+---------------------------+
+|            | 31        | +41.37                         | +8.63                     |
++------------+-----------+--------------------------------+---------------------------+
+
+With the lower supply both thresholds of comparator 1 move towards its
+nominal threshold and both of comparator 7 move away from it, so the trim
+correction itself changes by about 20 %. The sf_hot run is the only one on
+the newer flash comparator netlist (1.6 um resets and a new output stage),
+so the miss cannot be laid on the crossing alone. A nominal run at the
+locked ff_hot, on the same netlist and a later version of the bench
+(5b7086617c9ddc3bb37417ab5b7165a1), read 0.38 mV.
+
+The trim_ripple_flash bench sets the logic bridges' clock-to-output delay
+from the supply alone, so at ff_hot_low_supply it uses the slow value
+(774 ps) with fast devices.

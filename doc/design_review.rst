@@ -171,8 +171,14 @@ bench named here is in the macro's configuration unless it says otherwise.
      - The SAR comparator's fixture sweep was not monotonic near code 16
        (tt, sample 1: ones to code 11, then 0110111 over codes 12 to 18), so
        the trim procedure refused it and no residual was measured.
-     - Cause measured first and recorded in the note on the SAR trim carry
-       (doc/failures), then fixed there.
+     - Measured first (note "SAR trim not monotonic at code 16"): the
+       readout came mostly from the simulator's default reltol of 1e-3,
+       helped by a comparator that hung near balance (preamplifier gain 1.3,
+       trim pfets on the latch nodes) and an SR latch that loaded the latch
+       unequally. Every threshold bench and the fixture now run at reltol
+       1e-4, the trim moved to vref-stepped MIM units on the top plates, the
+       preamplifier has a gain of 2.3, and the SR latch sits behind matched
+       inverters.
      - chip bench at every corner and sample (residual row); the failing
        readout shapes as garbled cases of ``tests/test_trim.py``
    * - F2

@@ -46,8 +46,17 @@ so the difference between the two testbenches needs the same attention.
 3 Fix
 =====
 
-None in the comparator yet. The flash testbenches precede every search frame
-with frames 60 mV below it, so each threshold is the one after a zero, and
-they print every code's threshold so that a path-dependent result can be
-seen. The whole circuit sees this memory whenever consecutive samples fall on
-opposite sides of a threshold.
+The SAR comparator showed the same memory, and runs of its fixture traced it
+to its SR output latch. The latch outputs drove the SR latch gates, whose
+drains hold the last decision, so the two sides of the next decision were
+loaded unequally. The flash comparator now has the SAR comparator's output
+stage, matched inverters that the latch outputs alone drive, ahead of a NAND
+latch. The inverters' state is the same at every reset.
+
+Whether that removes the flash memory is not measured yet. The one check run
+since, trim_ripple_flash at tt and ff_hot at reltol 1e-3, dropped from 10.1
+and 14.4 mV to 4.6 and 3.9 mV, which is consistent with a smaller history
+effect but does not separate it. The flash testbenches still precede every
+search frame with frames 60 mV below it, so each threshold is the one after a
+zero, and they print every code's threshold so that a path-dependent result
+can be seen.
