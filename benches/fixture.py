@@ -277,7 +277,11 @@ class Fixture:
                 levels = [(code >> bit) & 1 for code in trim_levels[index]]
                 at = LEVEL_NS if index == 7 else FLASH_CODE_NS
                 lines.append(f"Vtrim{index}_{bit} trim{index}_{bit} 0 " + self._frame_pwl(levels, self.vdd, at))
-        lines += ["", ".control", *control, ".endc", ".end", ""]
+        # Only the raw pins and the search nodes are kept, because every node
+        # over a pass would take gigabytes.
+        saved = [f"v({_raw(index)})" for index in range(8)] + [f"v(search_{name})" for name in INPUTS
+                                                               if f"Csearch_{name} " in "\n".join(lines)]
+        lines += ["", ".save " + " ".join(saved), ".control", *control, ".endc", ".end", ""]
         return "\n".join(lines)
 
     def _run(self, name, text):

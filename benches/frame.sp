@@ -10,6 +10,10 @@ Vripple      vdd          vdd_main   0
 .include benches/stimulus_frame.sp
 .option num_threads=1 klu
 
+* Only what the record needs is kept, because every node of the whole circuit
+* over the run would take gigabytes.
+.save v(xmacro.xcore.phi_se) v(vinp) v(vinn) v(dvalid) v(dout_0) v(dout_1) v(dout_2) v(dout_3) v(dout_4) v(dout_5) v(vdd_main)
+
 .control
 tran 50p 122n
 linearize v(xmacro.xcore.phi_se) v(vinp) v(vinn) v(dvalid) v(dout_0) v(dout_1) v(dout_2) v(dout_3) v(dout_4) v(dout_5) v(vdd_main)

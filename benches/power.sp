@@ -10,6 +10,7 @@ Vripple      vdd          vdd_main   0
 Vinput_p     inp_source   0          sin(0.6 0.566 18.33meg)
 Vinput_n     inn_source   0          sin(0.6 -0.566 18.33meg)
 .option num_threads=1 klu
+.save i(Vsupply) i(Vreference) v(vdd_main) v(vref_source)
 
 .control
 tran 50p 630n

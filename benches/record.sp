@@ -13,6 +13,10 @@ Vinput_p     inp_source   0          sin(0.6 0.5665 18.33meg)
 Vinput_n     inn_source   0          sin(0.6 -0.5665 18.33meg)
 .option num_threads=1 klu
 
+* Only what the record needs is kept, because every node of the whole circuit
+* over the run would take gigabytes.
+.save v(xmacro.xcore.phi_se) v(vinp) v(vinn) v(dvalid) v(dout_0) v(dout_1) v(dout_2) v(dout_3) v(dout_4) v(dout_5) v(vdd_main) v(clk) v(xmacro.xcore.top_p) v(xmacro.xcore.top_n)
+
 .control
 tran 50p 625n
 linearize v(xmacro.xcore.phi_se) v(vinp) v(vinn) v(dvalid) v(dout_0) v(dout_1) v(dout_2) v(dout_3) v(dout_4) v(dout_5) v(vdd_main) v(clk) v(xmacro.xcore.top_p) v(xmacro.xcore.top_n)

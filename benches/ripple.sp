@@ -9,6 +9,10 @@ foreflash-sar ripple: 25 conversions at the code-32 centre under supply ripple
 .include benches/stimulus_ripple.sp
 .option num_threads=1 klu
 
+* Only what the record needs is kept, because every node of the whole circuit
+* over the run would take gigabytes.
+.save v(xmacro.xcore.phi_se) v(vinp) v(vinn) v(dvalid) v(dout_0) v(dout_1) v(dout_2) v(dout_3) v(dout_4) v(dout_5) v(vdd_main)
+
 .control
 tran 50p 672n
 linearize v(xmacro.xcore.phi_se) v(vinp) v(vinn) v(dvalid) v(dout_0) v(dout_1) v(dout_2) v(dout_3) v(dout_4) v(dout_5) v(vdd_main)

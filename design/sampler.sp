@@ -34,14 +34,15 @@ XDG   gate          vdd    guard         vss        sky130_fd_pr__nfet_01v8  w=6
 XDD   guard         sw_b   vss           vss        sky130_fd_pr__nfet_01v8  w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58       $ as the guard device
 
 * ------------------------------------------------------------- boosted gate wire
-* The gate runs 15 um on met2 (0.5 um) to the DAC switches and 25 um more to
-* the flash switches, at the floorplan's 0.2 fF/um raised to the 10 fF floor.
+* The gate runs 15 um on met2 (0.5 um) to the DAC switches and 210 um more
+* along the flash row to the flash switches beside their comparators, at the
+* floorplan's 0.2 fF/um.
 RG1   gate          gate_dac     3.75
 CG1A  gate          vss          1.875f
 CG1B  gate_dac      vss          1.875f
-RG2   gate_dac      gate_flash   6.25
-CG2A  gate_dac      vss          3.125f
-CG2B  gate_flash    vss          3.125f
+RG2   gate_dac      gate_flash   52.5
+CG2A  gate_dac      vss          21f
+CG2B  gate_flash    vss          21f
 
 * --------------------------------------------------- switches to the DAC groups
 * Each width is its plate's capacitance over 13.8 fF/um, so that with its own

@@ -123,12 +123,14 @@ for m in range(1, 8):
                     [(f"t{m}", "p", 10.0), (f"t{m}", "n", far)],
                     f"ladder to comparators {m} (p) and {8 - m} (n)"))
 
-# One side's flash plates from the sampler's switch row to each comparator.
-# The two samplers are mirrored about the centre of the row, so both sides
-# see the same lengths.
+# Each sampler's flash switches sit beside their comparators, so a flash plate
+# is a short stub and the boosted gate runs along the row instead. A long
+# plate route adds bottom-plate capacitance, which draws more charge from the
+# taps at tapc and pulled the outer comparators' untrimmed thresholds past
+# half an LSB.
 for k in range(1, 8):
     NETS.append(Net(f"plate {k}", "wire_plates", "met3", 0.5, [f"b{k}"],
-                    [(f"s{k}", f"b{k}", 15.0 + abs(FLASH_X[k] - 105.0))],
+                    [(f"s{k}", f"b{k}", 15.0)],
                     f"sampler switch to comparator {k}, each side"))
 
 # Decisions run along the row to the kit buffers at the logic's left edge.
@@ -140,7 +142,7 @@ NETS.append(Net("cs", "wire_decisions", "met1", 0.14, ["bs"], [("qs", "bs", 65.0
 
 # The boosted gate is inside the sampler (sampler.sp), listed here for the table.
 GATE = Net("gate (sampler)", None, "met2", 0.5, ["flash"],
-           [("gate", "dac", 15.0), ("dac", "flash", 25.0)], "boost to the 11 DAC and 7 flash switches")
+           [("gate", "dac", 15.0), ("dac", "flash", 210.0)], "boost to the 11 DAC and 7 flash switches")
 
 PORTS = {
     "wire_phi_se": "phi_se f1 f2 f3 f4 f5 f6 f7 s vss",

@@ -182,58 +182,34 @@ Cb1b sn             vss 5f
 .ends wire_top
 
 .subckt wire_plates s1 s2 s3 s4 s5 s6 s7 b1 b2 b3 b4 b5 b6 b7 vss
-* plate 1: met3, 0.5 um, 105 um
-Ra1   s1             a_s1_b1_1      3.29
-Ca1a s1             vss 3.5f
-Ca1b a_s1_b1_1      vss 3.5f
-Ra2   a_s1_b1_1      a_s1_b1_2      3.29
-Ca2a a_s1_b1_1      vss 3.5f
-Ca2b a_s1_b1_2      vss 3.5f
-Ra3   a_s1_b1_2      b1             3.29
-Ca3a a_s1_b1_2      vss 3.5f
-Ca3b b1             vss 3.5f
-* plate 2: met3, 0.5 um, 75 um
-Rb1   s2             b_s2_b2_1      3.525
-Cb1a s2             vss 3.75f
-Cb1b b_s2_b2_1      vss 3.75f
-Rb2   b_s2_b2_1      b2             3.525
-Cb2a b_s2_b2_1      vss 3.75f
-Cb2b b2             vss 3.75f
-* plate 3: met3, 0.5 um, 45 um
-Rc1   s3             c_s3_b3_1      2.115
-Cc1a s3             vss 2.5f
-Cc1b c_s3_b3_1      vss 2.5f
-Rc2   c_s3_b3_1      b3             2.115
-Cc2a c_s3_b3_1      vss 2.5f
-Cc2b b3             vss 2.5f
+* plate 1: met3, 0.5 um, 15 um
+Ra1   s1             b1             1.41
+Ca1a s1             vss 5f
+Ca1b b1             vss 5f
+* plate 2: met3, 0.5 um, 15 um
+Rb1   s2             b2             1.41
+Cb1a s2             vss 5f
+Cb1b b2             vss 5f
+* plate 3: met3, 0.5 um, 15 um
+Rc1   s3             b3             1.41
+Cc1a s3             vss 5f
+Cc1b b3             vss 5f
 * plate 4: met3, 0.5 um, 15 um
 Rd1   s4             b4             1.41
 Cd1a s4             vss 5f
 Cd1b b4             vss 5f
-* plate 5: met3, 0.5 um, 45 um
-Re1   s5             e_s5_b5_1      2.115
-Ce1a s5             vss 2.5f
-Ce1b e_s5_b5_1      vss 2.5f
-Re2   e_s5_b5_1      b5             2.115
-Ce2a e_s5_b5_1      vss 2.5f
-Ce2b b5             vss 2.5f
-* plate 6: met3, 0.5 um, 75 um
-Rf1   s6             f_s6_b6_1      3.525
-Cf1a s6             vss 3.75f
-Cf1b f_s6_b6_1      vss 3.75f
-Rf2   f_s6_b6_1      b6             3.525
-Cf2a f_s6_b6_1      vss 3.75f
-Cf2b b6             vss 3.75f
-* plate 7: met3, 0.5 um, 105 um
-Rg1   s7             g_s7_b7_1      3.29
-Cg1a s7             vss 3.5f
-Cg1b g_s7_b7_1      vss 3.5f
-Rg2   g_s7_b7_1      g_s7_b7_2      3.29
-Cg2a g_s7_b7_1      vss 3.5f
-Cg2b g_s7_b7_2      vss 3.5f
-Rg3   g_s7_b7_2      b7             3.29
-Cg3a g_s7_b7_2      vss 3.5f
-Cg3b b7             vss 3.5f
+* plate 5: met3, 0.5 um, 15 um
+Re1   s5             b5             1.41
+Ce1a s5             vss 5f
+Ce1b b5             vss 5f
+* plate 6: met3, 0.5 um, 15 um
+Rf1   s6             b6             1.41
+Cf1a s6             vss 5f
+Cf1b b6             vss 5f
+* plate 7: met3, 0.5 um, 15 um
+Rg1   s7             b7             1.41
+Cg1a s7             vss 5f
+Cg1b b7             vss 5f
 .ends wire_plates
 
 .subckt wire_decisions q1 q2 q3 q4 q5 q6 q7 qs b1 b2 b3 b4 b5 b6 b7 bs vss

@@ -176,54 +176,87 @@ against it.
 6 Performance
 =============
 
-The figures below come from the first sign-off run of this version, on the
-schematic (transistors with junction areas and estimated wire loads), with
-the bench and corner named in each row. The aperture delay comes from a
-stand-alone ngspice run of the clkgen block bench at the same corners. No
-layout is drawn and the model is not built yet.
+The figures below come from the CI run of commit 5f9ff49 (every bench at
+tt, ss_cold and ff_hot, without mismatch unless a row names a sample), on
+the schematic with the DAC array extracted from its layout, unless a row
+names another run. The model is not built yet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 28 24
+   :widths: 34 18 26 22
 
    * - Figure
      - Value
      - Bench, corners
      - Limit
    * - Wrong codes at the 64 code centres, trim codes 16
-     - 0, 0, 0
+     - 2, 4, 4 with the first floorplan sketch; see below
      - staircase, tt, ss_cold, ff_hot
+     - 0
+   * - Wrong codes, four conversions
+     - 0
+     - frame, tt
      - 0
    * - Worst code error, 24 conversions of 18.33 MHz at -0.5 dBFS after trim
      - 1
      - record, tt
      - 1 code
-   * - Code span at 0 V under 50 mV of 25 MHz supply ripple
-     - 1, 1, 1
+   * - Aperture delay, clock pin to the effective sampling instant
+     - 130 ps
+     - record, tt
+     -
+   * - Code span at the code-32 centre under 50 mV of 25 MHz supply ripple
+     - 0, 0, 0
      - ripple, tt, ss_cold, ff_hot
      - 1 code
    * - Power at 40 MS/s, ladder and logic included
-     - 0.90 mW (vdd 0.74, vref 0.16)
-     - power, tt
+     - 1.10 mW (vdd 0.84, vref 0.26)
+     - power, tt, in a ``signoff sim`` run of the same design
      - 1.6 mW
    * - DAC top-plate parasitic with the SAR comparator input
-     - 8.8, 7.3, 10.7 %
+     - 12.0, 10.8, 13.5 %
      - parasitic, tt, ss_cold, ff_hot
-     - 20 % (extracted layout)
-   * - Comparator thresholds at trim code 16, mismatch sample 1
-     - -12.5 to +13.5, -9.5 to +11.5, -18.5 to +25.5 mV
-     - chip fixture, tt, ss_cold, ff_hot
-     - trim range
-   * - Aperture delay, clk pin to phi_se
-     - 0.31, 0.36, 0.27 ns
-     - clkgen block bench, tt, ss_cold, ff_hot
+     - 20 %
+   * - Flash minus SAR held input at 0.15 V/ns
+     - 1.41, not read, 0.46 mV
+     - held, tt, ss_cold, ff_hot
+     - 3 mV
+   * - SAR threshold at c3 and c4 against c2
+     - 0.19, 0.06, 0.06 mV
+     - sar_decisions, tt, ss_cold, ff_hot
+     - 1 mV
+   * - SAR trim step, reach from code 16
+     - 3.07 mV, -49.3 / +45.9 mV at tt; 3.10 mV at ss_cold; 3.02 mV at ff_hot
+     - sar_decisions, tt, ss_cold, ff_hot
+     - 2.7 to 4 mV, 40 mV
+   * - Trim change for vdd 25 mV up and down, SAR
+     - 0.06, 0.06, 0.19 mV
+     - trim_ripple_sar, tt, ss_cold, ff_hot
+     - 2 mV
+   * - Trim change for vdd 25 mV up and down, flash comparators 1 and 7
+     - 0.38, 0.63, 0.38 mV
+     - trim_ripple_flash, tt, ss_cold, ff_hot
+     - 2 mV
+   * - Flash trim codes picked at tt, comparators 1 to 7 and SAR
+     - 9, 11, 14, 16, 17, 20, 22 and 15
+     - record, tt (fixture trim, nominal devices)
      -
 
-The trim procedure refuses the SAR comparator's fixture readout at ss_cold
-and ff_hot with nominal devices, and at every corner on mismatch sample 1,
-because the fraction of ones crosses 0.5 more than once. The record at those
-corners and the residual row are therefore not measured yet, and both stand
-in the pending list.
+The staircase misses of that run all fell at flash group boundaries, where
+the outer comparators' untrimmed thresholds were pulled toward zero by more
+than half an LSB. The first floorplan sketch routed each flash plate up to
+105 um from its sampler, and the extra bottom-plate capacitance drew more
+charge from the taps (note "Flash thresholds pulled by plate wires"). With
+the flash switches beside their comparators, scratch runs of the twelve
+conversions beside the group boundaries read 0, 2 and 4 wrong codes at tt,
+ss_cold and ff_hot, so the row is not met. The full staircase has not been
+rerun on that floorplan.
+
+The held bench reads the flash top plates at a fixed time, 2.45 ns after the
+sampling edge. At 1.71 V tapc has not yet moved the flash bottom plates onto
+their taps then, so the bench refuses its own record at ss_cold. The chip
+bench's trim of sample 1 at tt was stopped by the machine's memory in that
+run, so no residual was measured.
 
 7 Floorplan and wire loads
 ==========================
@@ -247,6 +280,12 @@ drawn. The others are estimated from their devices.
         |      | x 57..153                |     |                        |
       0 +------+---------+---------+------+-----+------------------------+
     -45 |           cdac_drive under the array's left end                |
+
+Each sampler's seven flash switches sit beside their comparators, so the
+flash plates are short stubs and the boosted gate runs along the row. A
+first sketch with the switches in the samplers put up to 21 fF of route on a
+flash plate, which pulled the untrimmed outer thresholds past half an LSB
+(note "Flash thresholds pulled by plate wires").
 
 The table below lists each net's route. Capacitance is 0.2 fF a um of route
 and at least 10 fF a net, and resistance is the typical sheet resistance of
@@ -306,11 +345,11 @@ same wires.
      - 200, 140, 80, 20
      - 23.8, 16.2, 8.8, 1.2
      - 40, 28, 16, 10
-   * - flash plates of comparators 1 and 7, 2 and 6, 3 and 5, 4, each side
+   * - flash plates, switch beside its comparator, each side
      - met3, 0.5
-     - 105, 75, 45, 15
-     - 9.9, 7.0, 4.2, 1.4
-     - 21, 15, 10, 10
+     - 15
+     - 1.4
+     - 10
    * - cf1 to cf7, comparator to kit buffer
      - met1, 0.14
      - 210 down to 30 in steps of 30
@@ -321,11 +360,11 @@ same wires.
      - 65
      - 58
      - 13
-   * - boosted gate, inside each sampler
+   * - boosted gate, inside each sampler, along the flash row
      - met2, 0.5
-     - 40
-     - 10
-     - 10
+     - 225
+     - 56.2
+     - 45
 
 8 DAC array layout
 ==================

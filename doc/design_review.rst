@@ -244,7 +244,9 @@ bench named here is in the macro's configuration unless it says otherwise.
      - Only the cdac carried wire loads.
      - Every net that leaves a block carries a wire from a floorplan sketch
        (design/wires.py writes design/wires.sp), used by adc_core and by the
-       fixture.
+       fixture. The flash switches sit beside their comparators, because
+       long flash plate routes pulled the untrimmed outer thresholds past
+       half an LSB.
      - the datasheet's wire-load table; frame and held benches
    * - F10
      - moderate

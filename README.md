@@ -38,35 +38,38 @@ switches of all eight comparators. The bottom-plate switches open about
 
 ## 2 Results
 
-The table below gives each row of the specification with the figure of the
-first CI run of this version (sign-off run of every bench at tt, ss_cold and
-ff_hot). Every figure comes from the schematic (transistors with junction
-areas and estimated wire loads); no layout is drawn yet and the model is not
-built yet. Rows not met or not built stand in `signoff/pending` with their
-reasons.
+The table below gives each row with the figure of the one CI run of this
+version (`.ci/run` in a clean clone with an empty HOME, commit 5f9ff49, at
+tt, ss_cold and ff_hot) unless the row says otherwise. Figures are from the
+schematic (transistors with junction areas and wire loads from the
+floorplan sketch) with the DAC array extracted from its drawn layout. The
+model is not built yet. Rows not met or not built stand in `signoff/pending`
+with their reasons.
 
 | Row | Limit | Figure | Bench and corners | Source |
 |---|---|---|---|---|
-| function_tt | 0 wrong codes | 0 | staircase, tt | schematic |
-| function | 0 wrong codes | 0, 0, 0 | staircase, tt, ss_cold, ff_hot | schematic |
-| record | at most 1 code | 1 at tt; no record at ss_cold and ff_hot (SAR trim readout refused) | record, tt, ss_cold, ff_hot | schematic |
-| ripple | at most 1 code | 1, 1, 1 | ripple, tt, ss_cold, ff_hot | schematic |
-| power | at most 1.6 mW | 0.90 (vdd 0.74, vref 0.16) | power, tt | schematic, logic as kit cells |
-| residual | at most 9 mV | not measured (SAR trim readout refused) | chip, sample 1 at each corner | schematic |
-| dac_parasitic | at most 20 % | 8.8, 7.3, 10.7 % | parasitic, tt, ss_cold, ff_hot | schematic (the row asks for the extracted layout) |
+| function_tt, function | 0 wrong codes | not met: 2, 4, 4 in that run, all at flash group boundaries; with the flash switches moved beside their comparators, the twelve boundary conversions then read 0, 2 and 4 wrong codes (scratch `signoff sim` runs of a boundary deck); the full staircase was not rerun | staircase, tt, ss_cold, ff_hot; boundary conversions in scratch runs after the fix | schematic, extracted array |
+| frame | 0 wrong codes | 0 | frame, tt | schematic, extracted array |
+| record | at most 1 code | 1 at tt after trim (aperture delay 130 ps); not run at ss_cold and ff_hot | record, tt | schematic, extracted array |
+| ripple | at most 1 code | 0, 0, 0 | ripple, tt, ss_cold, ff_hot | schematic, extracted array |
+| power | at most 1.6 mW | 1.10 (vdd 0.84, vref 0.26), from a `signoff sim` run of the power bench at tt, because the CI run's power run was stopped by the machine's memory | power, tt | schematic, logic as kit cells |
+| residual | at most 9 mV | not measured: the one CI trim (sample 1 at tt) was stopped by the machine's memory | chip, sample 1 at tt | schematic |
+| dac_parasitic | at most 20 % | 12.0, 10.8, 13.5 % (array alone 4.6, 3.9, 5.6 % in the array's own configuration) | parasitic, tt, ss_cold, ff_hot | extracted array, schematic SAR comparator |
+| held (project) | at most 3 mV | 1.41 at tt, 0.46 at ff_hot; refused at ss_cold (the bench reads the flash plates before tapc has moved them) | held, tt, ss_cold, ff_hot | schematic, extracted array |
+| sar_decisions (project) | at most 1 mV | 0.19, 0.06, 0.06 | sar_decisions, tt, ss_cold, ff_hot | schematic, extracted array |
+| trim_ripple_sar (project) | at most 2 mV | 0.06, 0.06, 0.19 | trim_ripple_sar, tt, ss_cold, ff_hot | schematic, extracted array |
+| trim_ripple_flash (project) | at most 2 mV | 0.38, 0.63, 0.38 | trim_ripple_flash, tt, ss_cold, ff_hot | schematic |
 | dnl, missing_codes, sndr, agreement | | not built | chip, agree | model |
 | logic_bench, logic_reset, flow rows | | not built | logic, flow | |
 
-The staircase bench's codes at typical are plotted below (staircase bench,
-tt, trim codes 16, schematic).
+The planted faults were both caught in that run: the bridge-band fault by
+the frame row (4 wrong codes at tt) and the layout fault (one unit of group
+8 entered as group 7) by LVS of the array's configuration.
+
+The staircase bench's codes at typical of the first cut are plotted below
+(staircase bench, tt, trim codes 16, schematic without floorplan wires).
 
 ![Codes of the staircase bench at typical](doc/staircase_tt.png)
-
-The power figure is computed from the average supply currents that the power
-bench measured in that run (413 uA from vdd and 130 uA from vref at 1.8 V and
-1.2 V). The run's own post step found no table, because the deck's echo line
-could not print a vector element. With the deck mended, a rerun of the power
-bench alone at typical (`signoff sim`, schematic) printed 0.8998 mW.
 
 ## 3 Set-up and use
 
@@ -108,13 +111,15 @@ The repository keeps one block a file.
 
 ## 5 CI time
 
-The first CI run of this version (`.ci/run` in a clean clone with an empty
-HOME) took 94 minutes on eight cores: 58 minutes for the spec rows and 36 for
-the planted fault, which reruns the staircase bench at typical. That is inside
-the limit of 120 minutes but far beyond the aim of 30, because a whole-circuit transient costs
-about 7 CPU-seconds a clock cycle (about 1,000 MOSFETs) and the comparator
-fixture about 3, against the 1.3 s of the original estimate. The staircase
-bench takes about 40 CPU-minutes a corner, the power bench about 25,
-and a fixture trim of one mismatch sample about 30 (its two sweep
-transients took about 12 each). CI therefore trims only
-the first mismatch sample at each corner.
+The CI run of commit 5f9ff49 took 80 minutes on eight cores, with other
+simulations sharing the machine for much of it. Two of its runs (power, and
+one pass of the chip bench's trim) were stopped by the machine's 23 GB of
+memory, because every deck then kept every node of its transient. The decks
+now save only the nodes that their figures read. A fixture trim at reltol
+1e-4 costs about two CPU-hours under CI load (the record bench's trim and
+record at tt took 111 CPU-minutes), against the target of 15, so CI trims
+one sample at tt and converts the record at tt only. A whole-circuit cycle
+cost 9.3 CPU-seconds under CI load (ripple bench, 25 conversions, 1250
+CPU-seconds) and 4.7 on a lightly loaded machine (record deck at tt, 590
+CPU-seconds for 125 cycles), against the target of 5. The 30-minute aim is
+out of reach while the residual row is trimmed on transistors.
