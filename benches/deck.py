@@ -5,6 +5,7 @@
 here as signoff flattens a plain deck: model lines are dropped (the header
 brings them), includes relative to the repository are inlined, and $ROOT
 becomes the repository's path."""
+import os
 import re
 from pathlib import Path
 
@@ -37,3 +38,29 @@ def with_parameters(text, **values):
         if count == 0:
             raise ValueError(f"no parameter {name} in the deck")
     return text
+
+
+def signoff_setting(error=RuntimeError):
+    """Working folder, header, netlist, vdd and vref of the corner and sample
+    that signoff has set up for a command bench; error is raised, naming the
+    variable, when one is missing."""
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise error(f"{missing} is not set: run this bench through signoff") from None
+    vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
+    return os.environ.get("SIGNOFF_DIR", "."), header, netlist, vdd, vref
+
+
+def frame_pwl(levels, frame_start_ns, at_ns, scale=1.0, edge_ns=0.1):
+    """A PWL of one level a frame (levels[f] in frame f), each change made
+    at_ns after frame_start_ns(f) with an edge of edge_ns."""
+    points = [f"0 {levels[0] * scale:.9g}"]
+    for frame in range(1, len(levels)):
+        if levels[frame] != levels[frame - 1]:
+            start = frame_start_ns(frame) + at_ns
+            points += [f"{start:.3f}n {levels[frame - 1] * scale:.9g}",
+                       f"{start + edge_ns:.3f}n {levels[frame] * scale:.9g}"]
+    return "pwl(" + " ".join(points) + ")"

@@ -15,13 +15,12 @@ comparator), so every tap carries the charge it carries in the whole
 circuit. Comparators 1 to 4 and the SAR comparator are swept in one pass,
 5 to 7 in a second.
 """
-import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from deck import expand
+from deck import expand, frame_pwl, signoff_setting
 from trim import GarbledReadout, threshold_target_mv
 from trim.procedure import CENTRE_CODE
 
@@ -97,14 +96,8 @@ class Fixture:
     @classmethod
     def from_environment(cls, workdir=None):
         """The fixture at the corner and sample that signoff has set up."""
-        try:
-            header = os.environ["SIGNOFF_HEADER"]
-            netlist = os.environ["SIGNOFF_NETLIST"]
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise FixtureError(f"{missing} is not set: run this bench through signoff") from None
-        vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
-        return cls(workdir or os.environ.get("SIGNOFF_DIR", "."), header, netlist, vdd, vref)
+        folder, header, netlist, vdd, vref = signoff_setting(FixtureError)
+        return cls(workdir or folder, header, netlist, vdd, vref)
 
     # -------------------------------------------------------------- target
 
@@ -153,13 +146,7 @@ class Fixture:
 
     def _frame_pwl(self, levels, scale, at_ns=LEVEL_NS):
         """A PWL of one level a frame, changing at_ns after the frame's c0 edge."""
-        points = [f"0 {levels[0] * scale:.9g}"]
-        for frame in range(1, len(levels)):
-            if levels[frame] != levels[frame - 1]:
-                start = frame_start_ns(frame) + at_ns
-                points += [f"{start:.3f}n {levels[frame - 1] * scale:.9g}",
-                           f"{start + EDGE_NS:.3f}n {levels[frame] * scale:.9g}"]
-        return "pwl(" + " ".join(points) + ")"
+        return frame_pwl(levels, frame_start_ns, at_ns, scale, EDGE_NS)
 
     def _input(self, name, levels_mv, search, first, count):
         """One differential input, 50 ohm a side.

@@ -23,6 +23,8 @@ WARM_UP, STATIC, RAMP = 0, 1, 2
 # Any plate that passes less than this share of its input is taken as a
 # broken record, not a gain.
 MIN_GAIN = 0.05
+# held.sp leaves 2 kV in a column whose read found no fire edge.
+UNREAD_V = 10.0
 
 
 def line(levels, differences):
@@ -49,6 +51,10 @@ def held_inputs(rows):
     if len(ramps) != 1:
         raise BadRecord(f"{len(ramps)} ramp frames, not one")
     (ramp,) = ramps
+    for row in rows:
+        for name in ["sar", *FLASH]:
+            if not abs(row[name]) < UNREAD_V:
+                raise BadRecord(f"frame {row['frame']:.0f}: the {name} plates were not read ({row[name]:.4g} V)")
     if ramp["slope"] == 0:
         raise BadRecord("the ramp frame has no slope")
     held = {}

@@ -3,13 +3,12 @@
 # sar_decisions.py    SAR threshold at c3 and c4 against c2
 # ==============================================================================
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measures import worst_magnitude  # noqa: E402
-from sar_frame import MEDIUM_MOVES_MV, NARROW_MOVES_MV, BenchError, SarFrameBench, Search, print_cpu  # noqa: E402
+from sar_frame import MEDIUM_MOVES_MV, NARROW_MOVES_MV, Search, bench_main  # noqa: E402
 
 CODES = (0, 16, 31)
 
@@ -48,19 +47,7 @@ def figures(thresholds):
 
 
 def main():
-    started = time.process_time()
-    bench = SarFrameBench.from_environment()
-    try:
-        thresholds = bench.run("sar_decisions", searches())
-    except BenchError as error:
-        print(f"sar_decisions: {error}", file=sys.stderr)
-        return 1
-    for name, value in thresholds.items():
-        print(f"threshold_{name}_mv = {value:.3f}")
-    for name, value in figures(thresholds).items():
-        print(f"{name} = {value:.3f}")
-    print_cpu(bench, started)
-    return 0
+    return bench_main("sar_decisions", searches(), figures)
 
 
 if __name__ == "__main__":

@@ -21,9 +21,12 @@ import math
 import os
 import re
 import subprocess
+import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
+
+from deck import frame_pwl as shared_frame_pwl, signoff_setting
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -126,13 +129,7 @@ def schedule(searches):
 
 def frame_pwl(levels, scale=1.0, at_ns=CHANGE_NS):
     """One level a frame, changing at_ns into c0 with a 100 ps edge."""
-    points = [f"0 {levels[0] * scale:.9g}"]
-    for frame in range(1, len(levels)):
-        if levels[frame] != levels[frame - 1]:
-            start = frame_start_ns(frame) + at_ns
-            points += [f"{start:.3f}n {levels[frame - 1] * scale:.9g}",
-                       f"{start + EDGE_NS:.3f}n {levels[frame] * scale:.9g}"]
-    return "pwl(" + " ".join(points) + ")"
+    return shared_frame_pwl(levels, frame_start_ns, at_ns, scale, EDGE_NS)
 
 
 def level_of(searches, index):
@@ -161,14 +158,8 @@ class SarFrameBench:
 
     @classmethod
     def from_environment(cls):
-        try:
-            header = os.environ["SIGNOFF_HEADER"]
-            netlist = os.environ["SIGNOFF_NETLIST"]
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise BenchError(f"{missing} is not set: run this bench through signoff") from None
-        vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
-        return cls(os.environ.get("SIGNOFF_DIR", "."), header, netlist, vdd, vref)
+        workdir, header, netlist, vdd, vref = signoff_setting(BenchError)
+        return cls(workdir, header, netlist, vdd, vref)
 
     # -------------------------------------------------------------- sources
 
@@ -380,3 +371,22 @@ def thresholds(output, searches, vdd):
 
 def print_cpu(bench, started):
     print(f"cpu_seconds = {bench.cpu_seconds + time.process_time() - started:.1f}")
+
+
+def bench_main(name, searches, figures):
+    """The body of a command bench on the SAR frame: run the searches at the
+    corner and sample that signoff has set up, print every threshold, the
+    bench's figures and its CPU-seconds. Returns the exit status."""
+    started = time.process_time()
+    bench = SarFrameBench.from_environment()
+    try:
+        thresholds = bench.run(name, searches)
+    except BenchError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for label, value in thresholds.items():
+        print(f"threshold_{label}_mv = {value:.3f}")
+    for label, value in figures(thresholds).items():
+        print(f"{label} = {value:.3f}")
+    print_cpu(bench, started)
+    return 0

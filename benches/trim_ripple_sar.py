@@ -3,13 +3,12 @@
 # trim_ripple_sar.py    SAR trimmed threshold against a shifted supply
 # ==============================================================================
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measures import worst_magnitude  # noqa: E402
-from sar_frame import MEDIUM_MOVES_MV, NARROW_MOVES_MV, BenchError, SarFrameBench, Search, print_cpu  # noqa: E402
+from sar_frame import MEDIUM_MOVES_MV, NARROW_MOVES_MV, Search, bench_main  # noqa: E402
 
 CODES = (0, 31)
 SHIFT_MV = 25.0
@@ -37,19 +36,7 @@ def figures(thresholds):
 
 
 def main():
-    started = time.process_time()
-    bench = SarFrameBench.from_environment()
-    try:
-        thresholds = bench.run("trim_ripple_sar", searches())
-    except BenchError as error:
-        print(f"trim_ripple_sar: {error}", file=sys.stderr)
-        return 1
-    for name, value in thresholds.items():
-        print(f"threshold_{name}_mv = {value:.3f}")
-    for name, value in figures(thresholds).items():
-        print(f"{name} = {value:.3f}")
-    print_cpu(bench, started)
-    return 0
+    return bench_main("trim_ripple_sar", searches(), figures)
 
 
 if __name__ == "__main__":

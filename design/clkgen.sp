@@ -21,9 +21,13 @@ xsamp    samp_raw vss vss vdd vdd samp sky130_fd_sc_hd__buf_4
 
 * ------------------------------------------------------------ tap connect
 * The delay cell holds tapc off until the samplers' switches, which open about
-* 0.2 ns after samp falls, are surely off.
+* 0.2 ns after samp falls, are surely off. tapc carries about 0.7 pF: the tap
+* switches and the trim supply and step switches of seven comparators, and the
+* wire. Driven by an and2b_4 alone it rose over 2.5 ns at ss and -40 C, and the
+* comparators fired on plates still 0.1 V from their taps, so a buf_16 drives it.
 xdelay   samp vss vss vdd vdd samp_late sky130_fd_sc_hd__dlygate4sd1_1
-xtap     samp_late flash_en vss vss vdd vdd tapc sky130_fd_sc_hd__and2b_4
+xtap     samp_late flash_en vss vss vdd vdd tapc_raw sky130_fd_sc_hd__and2b_2
+xtapbuf  tapc_raw vss vss vdd vdd tapc sky130_fd_sc_hd__buf_16
 
 * ------------------------------------------------------------ comparator fire
 xfire_f  clk_rx flash_en vss vss vdd vdd fire_f sky130_fd_sc_hd__and2b_4

@@ -246,7 +246,7 @@ The staircase misses of that run all fell at flash group boundaries, where
 the outer comparators' untrimmed thresholds were pulled toward zero by more
 than half an LSB. The first floorplan sketch routed each flash plate up to
 105 um from its sampler, and the extra bottom-plate capacitance drew more
-charge from the taps (note "Flash thresholds pulled by plate wires"). With
+charge from the taps (note "Flash thresholds pulled by the taps"). With
 the flash switches beside their comparators, scratch runs of the twelve
 conversions beside the group boundaries read 0, 2 and 4 wrong codes at tt,
 ss_cold and ff_hot, so the row is not met. The full staircase has not been
@@ -285,7 +285,7 @@ Each sampler's seven flash switches sit beside their comparators, so the
 flash plates are short stubs and the boosted gate runs along the row. A
 first sketch with the switches in the samplers put up to 21 fF of route on a
 flash plate, which pulled the untrimmed outer thresholds past half an LSB
-(note "Flash thresholds pulled by plate wires").
+(note "Flash thresholds pulled by the taps").
 
 The table below lists each net's route. Capacitance is 0.2 fF a um of route
 and at least 10 fF a net, and resistance is the typical sheet resistance of

@@ -111,3 +111,11 @@ def test_cpu_seconds():
     assert cpu_seconds("noise\nTotal analysis time (seconds) = 123.4\n") == pytest.approx(123.4)
     with pytest.raises(BadRecord):
         cpu_seconds("the run stopped early\n")
+
+
+def test_unread_plate_fails():
+    # held.sp leaves 2 kV where no fire edge was found for a comparator
+    rows = record(known())
+    rows[1]["f4"] = 2000.0
+    with pytest.raises(BadRecord):
+        figures(rows)
