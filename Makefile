@@ -9,7 +9,7 @@ KIT       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY   := $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(KIT)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all rtl gates layout layout_plot unit signoff test run clean
+.PHONY: all rtl gates layout layout_plot unit signoff test run long_trims clean
 
 all: rtl gates layout
 
@@ -73,6 +73,20 @@ run: all
 	signoff sim signoff/foreflash_sar.toml record --corner tt
 	$(PYTHON) benches/plot_record.py $(RUN_DIR)/record.txt $(BUILD)/run/record.png \
 	    "whole circuit, typical corner, 18.33 MHz at -0.5 dBFS after trim"
+
+# ------------------------------------------------------------------ long trims
+# Runs too long for CI, whose results are recorded in the README: the chip
+# bench's fixture trim and residual on every mismatch sample at every corner,
+# and the trimmed record at ss_cold and ff_hot. Each trim costs about two
+# CPU-hours; CORNERS and SAMPLES (2 or more) narrow the run.
+CORNERS ?= tt,ss_cold,ff_hot
+SAMPLES ?= 4
+
+long_trims: all
+	FOREFLASH_TRIM_ALL=1 signoff sim signoff/foreflash_sar.toml chip --corner $(CORNERS) \
+	    --samples $(SAMPLES) --out $(BUILD)/long_trims/chip
+	FOREFLASH_TRIM_ALL=1 signoff sim signoff/foreflash_sar.toml record --corner $(CORNERS) \
+	    --out $(BUILD)/long_trims/record
 
 # ------------------------------------------------------------------ clean
 clean:

@@ -36,10 +36,11 @@ def main():
         return
 
     # A trim at reltol 1e-4 costs about two CPU-hours, so CI trims one sample
-    # at one corner, with the two passes of each step side by side.
+    # at one corner, with the two passes of each step side by side. The make
+    # target long_trims sets FOREFLASH_TRIM_ALL=1 and trims every sample.
     sample = int(os.environ.get("SIGNOFF_SEED") or 0) % 10_000
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    if (corner, sample) not in TRIMMED:
+    if os.environ.get("FOREFLASH_TRIM_ALL") != "1" and (corner, sample) not in TRIMMED:
         print(f"note: mismatch sample {sample} at {corner} is not trimmed: CI trims only "
               + ", ".join(f"sample {number} at {name}" for name, number in TRIMMED))
         return

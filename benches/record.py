@@ -37,9 +37,10 @@ def main():
     fixture.parallel = 2
 
     # A fixture trim at reltol 1e-4 costs over an hour of CPU, so CI converts
-    # the record at typical only.
+    # the record at typical only. The make target long_trims sets
+    # FOREFLASH_TRIM_ALL=1 and converts it at every corner.
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in CORNERS:
+    if os.environ.get("FOREFLASH_TRIM_ALL") != "1" and corner not in CORNERS:
         print(f"note: no record at {corner}: CI trims and converts at {', '.join(CORNERS)} only")
         return
 

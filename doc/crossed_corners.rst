@@ -279,3 +279,38 @@ locked ff_hot, on the same netlist and a later version of the bench
 The trim_ripple_flash bench sets the logic bridges' clock-to-output delay
 from the supply alone, so at ff_hot_low_supply it uses the slow value
 (774 ps) with fast devices.
+
+4 Reruns after the tap fix
+==========================
+
+The runs above were made before tapc got its buf_16 driver, the taps
+9.5 pF and the ladder its segments set for the taps' pull (note "Flash
+thresholds pulled by the taps"), and before the held bench read each flash
+comparator's plates at its own fire edge. The frame and held benches were
+run again at the four crossings on that design (commit 69436c1, schematic
+with the extracted array, nominal devices, ``signoff sim``):
+
++-------------------+-------------------+---------------------------+
+| Crossing          | frame, wrong codes| held, flash minus SAR (mV)|
++===================+===================+===========================+
+| ss_cold_rc_low    | 0                 | 2.74                      |
++-------------------+-------------------+---------------------------+
+| ff_hot_low_supply | 0                 | 1.84                      |
++-------------------+-------------------+---------------------------+
+| fs_cold           | 0                 | 3.38, over the 3 mV bar   |
++-------------------+-------------------+---------------------------+
+| sf_hot            | 0                 | 0.82                      |
++-------------------+-------------------+---------------------------+
+
+The held bench now reads a value at every crossing. At fs_cold every flash
+comparator holds 2.1 to 3.4 mV below the SAR comparator, nearly the same for
+all seven, so the flash and SAR samples differ in their instant rather than
+along the row; the miss is listed in the pending list (crossed_held_fs_cold),
+not mended. The held row is met at the locked corners (1.21, 1.91 and
+0.51 mV at tt, ss_cold and ff_hot in ``signoff sim`` runs of the same
+commit).
+
+The trim_ripple_flash bench, rerun at sf_hot on the same commit with its
+reltol 1e-4 setting, read 0.375 mV against the 2 mV bar, so the 10.63 mV of
+section 3.4 came from the earlier bench and flash netlist, and the row is
+met at all four crossings (the other three in the runs of section 3.4).

@@ -38,7 +38,7 @@ subcircuit (``trim3_2`` is bit 2 of trim3).
      - 1.71 to 1.89 V, shared with the receiver's logic
    * - vref
      - input
-     - 1.2 V reference, 100 uA into the ladder plus the DAC's charge
+     - 1.2 V reference, 169 uA into the ladder plus the DAC's charge
    * - vinp, vinn
      - input
      - Differential input, common mode 0.6 V, 2.4 V full scale differential
@@ -109,6 +109,15 @@ The aperture delay, from the clock pin to the fall of phi_se, is a datasheet
 figure (section 6). Benches take each sample's ideal code at the measured fall
 of phi_se.
 
+When tapc joins the flash bottom plates to the taps in c1, tap m takes
+C (2 tap_m - 1.2 V) every frame, whatever the input, and the ladder cannot
+restore it in the 1.25 ns before the comparators fire. Taps 1 to 3 therefore
+rise and taps 5 to 7 fall by a few millivolts at the decision. The ladder's
+segments are set so that its DC taps sit outward by that amount (taps 1, 2
+and 3 at 5.4, 4.5 and 2.5 mV below m x 150 mV, taps 5, 6 and 7 above by the
+same), so the thresholds land on T(8k) when the comparators fire. The DC tap
+voltages are not the thresholds. The setting holds for the 40 MS/s frame.
+
 4 Trim
 ======
 
@@ -176,10 +185,12 @@ against it.
 6 Performance
 =============
 
-The figures below come from the CI run of commit 5f9ff49 (every bench at
+The figures below come from the CI run of commit 69436c1 (every bench at
 tt, ss_cold and ff_hot, without mismatch unless a row names a sample), on
 the schematic with the DAC array extracted from its layout, unless a row
-names another run. The model is not built yet.
+names another run. Rows marked long_trims come from ``make long_trims``
+runs of the same design, which CI cannot afford. The model is not built
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +201,7 @@ names another run. The model is not built yet.
      - Bench, corners
      - Limit
    * - Wrong codes at the 64 code centres, trim codes 16
-     - 2, 4, 4 with the first floorplan sketch; see below
+     - 0, 0, 0
      - staircase, tt, ss_cold, ff_hot
      - 0
    * - Wrong codes, four conversions
@@ -198,65 +209,82 @@ names another run. The model is not built yet.
      - frame, tt
      - 0
    * - Worst code error, 24 conversions of 18.33 MHz at -0.5 dBFS after trim
-     - 1
-     - record, tt
+     - 1 at tt; 0 at ss_cold and 1 at ff_hot (long_trims)
+     - record, tt, ss_cold, ff_hot
      - 1 code
    * - Aperture delay, clock pin to the effective sampling instant
-     - 130 ps
-     - record, tt
+     - 124 ps at tt, 100 ps at ss_cold and 118 ps at ff_hot (long_trims)
+     - record, tt, ss_cold, ff_hot
      -
    * - Code span at the code-32 centre under 50 mV of 25 MHz supply ripple
      - 0, 0, 0
      - ripple, tt, ss_cold, ff_hot
      - 1 code
    * - Power at 40 MS/s, ladder and logic included
-     - 1.10 mW (vdd 0.84, vref 0.26)
-     - power, tt, in a ``signoff sim`` run of the same design
+     - 1.19 mW (vdd 0.85, vref 0.35)
+     - power, tt
      - 1.6 mW
+   * - Residual threshold error after trim, worst comparator
+     - 2.50 mV at sample 1, tt; 2.50 and 1.50 mV at ss_cold, 2.50 and 2.50 mV at ff_hot, samples 1 and 2 (long_trims)
+     - chip, samples 1 and 2
+     - 9 mV
+   * - Offset before trim, worst comparator
+     - 16.5 mV at sample 1, tt; 20.5 and 12.5 mV at ss_cold, 16.5 and 15.5 mV at ff_hot (long_trims)
+     - chip, samples 1 and 2
+     -
+   * - Trim step of every comparator, from its code-16 and residual searches
+     - 3.00 to 3.25 mV at tt; 2.00 to 3.50 mV at ss_cold, 2.99 to 3.50 mV at ff_hot (long_trims)
+     - chip, samples 1 and 2
+     - 2.7 to 4 mV
    * - DAC top-plate parasitic with the SAR comparator input
      - 12.0, 10.8, 13.5 %
      - parasitic, tt, ss_cold, ff_hot
      - 20 %
    * - Flash minus SAR held input at 0.15 V/ns
-     - 1.41, not read, 0.46 mV
+     - 1.21, 1.91, 0.51 mV
      - held, tt, ss_cold, ff_hot
      - 3 mV
    * - SAR threshold at c3 and c4 against c2
-     - 0.19, 0.06, 0.06 mV
+     - 0.06, 0.06, 0.06 mV
      - sar_decisions, tt, ss_cold, ff_hot
      - 1 mV
    * - SAR trim step, reach from code 16
-     - 3.07 mV, -49.3 / +45.9 mV at tt; 3.10 mV at ss_cold; 3.02 mV at ff_hot
+     - 3.06 mV, -49.1 / +45.9 mV at tt; 3.10 mV, -49.6 / +46.6 mV at ss_cold; 3.02 mV, -48.3 / +45.1 mV at ff_hot
      - sar_decisions, tt, ss_cold, ff_hot
      - 2.7 to 4 mV, 40 mV
    * - Trim change for vdd 25 mV up and down, SAR
-     - 0.06, 0.06, 0.19 mV
+     - 0.06, 0.06, 0.06 mV
      - trim_ripple_sar, tt, ss_cold, ff_hot
      - 2 mV
    * - Trim change for vdd 25 mV up and down, flash comparators 1 and 7
      - 0.38, 0.63, 0.38 mV
      - trim_ripple_flash, tt, ss_cold, ff_hot
      - 2 mV
-   * - Flash trim codes picked at tt, comparators 1 to 7 and SAR
-     - 9, 11, 14, 16, 17, 20, 22 and 15
-     - record, tt (fixture trim, nominal devices)
+   * - Trim codes picked, comparators 1 to 7 and SAR, nominal devices
+     - 16, 16, 16, 16, 15, 15, 15 and 15 at tt; 16, 17, 17, 16, 14, 14, 15 and 15 at ss_cold; 16, 15, 15, 15, 16, 16, 16 and 15 at ff_hot
+     - record, tt, ss_cold, ff_hot (fixture trim)
      -
 
-The staircase misses of that run all fell at flash group boundaries, where
-the outer comparators' untrimmed thresholds were pulled toward zero by more
-than half an LSB. The first floorplan sketch routed each flash plate up to
-105 um from its sampler, and the extra bottom-plate capacitance drew more
-charge from the taps (note "Flash thresholds pulled by the taps"). With
-the flash switches beside their comparators, scratch runs of the twelve
-conversions beside the group boundaries read 0, 2 and 4 wrong codes at tt,
-ss_cold and ff_hot, so the row is not met. The full staircase has not been
-rerun on that floorplan.
+Without mismatch the trim codes stay within one step of 16, because the
+ladder is set for the pull that the flash bottom plates put on the taps
+before each decision (note "Flash thresholds pulled by the
+taps"). A scratch bench that reads every flash comparator's top plates at
+its fire edge found the untrimmed thresholds within 1.6 mV of T(8k) at tt,
+ss_cold and ff_hot (schematic, nominal devices). Sample 1's offsets before
+trim at tt (-4.5, -13.5, 4.5, 13.5, 9.5, 16.5 and 12.5 mV for comparators 1
+to 7, -2.5 mV for the SAR comparator) are therefore mostly its mismatch.
+Over the 35 flash comparators of the five trimmed samples the offsets before
+trim average 3.6 mV with a standard deviation of 9.7 mV, so the reach of
+about 48 mV down and 45 mV up from code 16 (3 mV steps) covers offsets
+4.6 standard deviations above the mean and 5.0 below it, an estimate from
+few samples.
 
-The held bench reads the flash top plates at a fixed time, 2.45 ns after the
-sampling edge. At 1.71 V tapc has not yet moved the flash bottom plates onto
-their taps then, so the bench refuses its own record at ss_cold. The chip
-bench's trim of sample 1 at tt was stopped by the machine's memory in that
-run, so no residual was measured.
+The chip bench takes each comparator's trim step from its code-16 and
+residual searches, each known to 0.5 mV, so a comparator trimmed one code
+from 16 gives its step only to within 1 mV. The 2.00 mV at ss_cold is such
+a reading (comparator 3 of sample 1, code 15). The SAR comparator's step over
+its whole range is 3.02 to 3.10 mV (sar_decisions), and flash comparator 7's
+is 3.1 mV at tt (trim_ripple_flash, codes 0 and 31).
 
 7 Floorplan and wire loads
 ==========================
@@ -267,9 +295,9 @@ drawn. The others are estimated from their devices.
 
 .. code-block:: text
 
-    300 +----------------------------------------------------------------+
-        | ref_ladder: res_high_po string, 89 pF of MIM decoupling        |
-        | (vref 23.6, taps 7 x 4.75, vcm_t 32.7 pF), 350 x 140,          |
+    340 +----------------------------------------------------------------+
+        | ref_ladder: res_high_po string, 123 pF of MIM decoupling       |
+        | (vref 23.6, taps 7 x 9.5, vcm_t 32.7 pF), 350 x 180,           |
         | tap m above comparator m                                       |
     160 +---------------------------------------+------------------------+
         | F1 | F2 | F3 | F4 | F5 | F6 | F7      | adc_ctrl 135 x 90,     |

@@ -246,8 +246,11 @@ bench named here is in the macro's configuration unless it says otherwise.
        (design/wires.py writes design/wires.sp), used by adc_core and by the
        fixture. The flash switches sit beside their comparators, because
        long flash plate routes pulled the untrimmed outer thresholds past
-       half an LSB.
-     - the datasheet's wire-load table; frame and held benches
+       half an LSB. The taps' own pull at the decision, which the wires and
+       the trim's tapc load made visible, is mended in the ladder and in
+       tapc's driver (note "Flash thresholds pulled by the taps").
+     - the datasheet's wire-load table; frame, held and staircase benches
+       at every corner
    * - F10
      - moderate
      - The documents claimed coverage that was not run.

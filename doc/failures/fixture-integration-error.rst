@@ -96,3 +96,31 @@ within 0.13 mV of it for about 10 % less CPU time, too little to carry a
 second setting. The fixture's CPU time roughly doubles against reltol 1e-3. The whole-circuit benches keep reltol 1e-3, because
 their inputs sit at least half an LSB from every threshold or are judged to
 one code.
+
+4 Attempts at the trim's cost
+=============================
+
+A fixture trim of one sample takes two sweep passes of 43 frames (a code-16
+search of 7 steps and 32 codes) and two residual passes of 9 frames, about
+104 frames of five cycles. The project's target is 15 CPU-minutes, about
+9 CPU-s a frame. The attempts so far, each compared with the reference
+setting on the same pass:
+
+1. Integration method and tolerance (section 1): only reltol 1e-4 with the
+   trapezoidal rule, or Gear at 3e-4 for about 10 % less CPU time, keeps the
+   SAR thresholds within 0.2 mV. The trim costs about twice its reltol 1e-3
+   time.
+2. The two passes of each step run side by side (chip and record benches).
+   This halves the wall time, not the CPU time.
+3. A 0.5 ns step cap in place of the 0.1 ns one, on a code-16 search pass of
+   comparators 1, 2, 3 and the SAR comparator (nine frames, tt, nominal
+   devices, the commit of the tap fix, two runs side by side on a loaded
+   machine): the same thresholds within 0.002 mV, and 606 CPU-s against
+   548 CPU-s for the 0.1 ns cap, so no saving. The step is set by the
+   switching, as the first cut found for the whole circuit.
+
+That pass costs about 61 CPU-s a frame, so a trim costs about 105
+CPU-minutes, seven times the target; the chip bench's trim and residual of
+sample 1 at tt took 133 CPU-minutes in the CI run of commit 69436c1. The levers left are the fixture's
+device count (the samplers of the inputs that feed no DAC) and fewer frames
+a trim; neither has been tried, so the target stays open.

@@ -38,36 +38,49 @@ switches of all eight comparators. The bottom-plate switches open about
 
 ## 2 Results
 
-The table below gives each row with the figure of the one CI run of this
-version (`.ci/run` in a clean clone with an empty HOME, commit 5f9ff49, at
-tt, ss_cold and ff_hot) unless the row says otherwise. Figures are from the
-schematic (transistors with junction areas and wire loads from the
-floorplan sketch) with the DAC array extracted from its drawn layout. The
-model is not built yet. Rows not met or not built stand in `signoff/pending`
-with their reasons.
+The table below gives each row with the figure of the CI run of commit
+69436c1 (`.ci/run` in a clean clone with an empty HOME, at tt, ss_cold and
+ff_hot) unless the row says otherwise. Figures are from the schematic
+(transistors with junction areas and wire loads from the floorplan sketch)
+with the DAC array extracted from its drawn layout. The model is not built
+yet. Rows not met or not built stand in `signoff/pending` with their
+reasons.
 
 | Row | Limit | Figure | Bench and corners | Source |
 |---|---|---|---|---|
-| function_tt, function | 0 wrong codes | not met: 2, 4, 4 in that run, all at flash group boundaries; with the flash switches moved beside their comparators, the twelve boundary conversions then read 0, 2 and 4 wrong codes (scratch `signoff sim` runs of a boundary deck); the full staircase was not rerun | staircase, tt, ss_cold, ff_hot; boundary conversions in scratch runs after the fix | schematic, extracted array |
+| function_tt, function | 0 wrong codes | 0, 0, 0 | staircase, tt, ss_cold, ff_hot | schematic, extracted array |
 | frame | 0 wrong codes | 0 | frame, tt | schematic, extracted array |
-| record | at most 1 code | 1 at tt after trim (aperture delay 130 ps); not run at ss_cold and ff_hot | record, tt | schematic, extracted array |
+| record | at most 1 code | 1 at tt after trim (aperture delay 124 ps); ss_cold and ff_hot not run in CI, see below | record, tt | schematic, extracted array |
 | ripple | at most 1 code | 0, 0, 0 | ripple, tt, ss_cold, ff_hot | schematic, extracted array |
-| power | at most 1.6 mW | 1.10 (vdd 0.84, vref 0.26), from a `signoff sim` run of the power bench at tt, because the CI run's power run was stopped by the machine's memory | power, tt | schematic, logic as kit cells |
-| residual | at most 9 mV | not measured: the one CI trim (sample 1 at tt) was stopped by the machine's memory | chip, sample 1 at tt | schematic |
+| power | at most 1.6 mW | 1.19 (vdd 0.85, vref 0.35) | power, tt | schematic, logic as kit cells |
+| residual | at most 9 mV | 2.50 at sample 1, tt (offsets before trim up to 16.5 mV, trim steps 3.00 to 3.25 mV); the other 11 samples are not trimmed in CI, see below | chip, sample 1 at tt | schematic, extracted array |
 | dac_parasitic | at most 20 % | 12.0, 10.8, 13.5 % (array alone 4.6, 3.9, 5.6 % in the array's own configuration) | parasitic, tt, ss_cold, ff_hot | extracted array, schematic SAR comparator |
-| held (project) | at most 3 mV | 1.41 at tt, 0.46 at ff_hot; refused at ss_cold (the bench reads the flash plates before tapc has moved them) | held, tt, ss_cold, ff_hot | schematic, extracted array |
-| sar_decisions (project) | at most 1 mV | 0.19, 0.06, 0.06 | sar_decisions, tt, ss_cold, ff_hot | schematic, extracted array |
-| trim_ripple_sar (project) | at most 2 mV | 0.06, 0.06, 0.19 | trim_ripple_sar, tt, ss_cold, ff_hot | schematic, extracted array |
+| held (project) | at most 3 mV | 1.21, 1.91, 0.51 | held, tt, ss_cold, ff_hot | schematic, extracted array |
+| sar_decisions (project) | at most 1 mV | 0.06, 0.06, 0.06 | sar_decisions, tt, ss_cold, ff_hot | schematic, extracted array |
+| trim_ripple_sar (project) | at most 2 mV | 0.06, 0.06, 0.06 | trim_ripple_sar, tt, ss_cold, ff_hot | schematic, extracted array |
 | trim_ripple_flash (project) | at most 2 mV | 0.38, 0.63, 0.38 | trim_ripple_flash, tt, ss_cold, ff_hot | schematic |
 | dnl, missing_codes, sndr, agreement | | not built | chip, agree | model |
 | logic_bench, logic_reset, flow rows | | not built | logic, flow | |
+
+A fixture trim costs about two CPU-hours, so CI trims one mismatch sample
+and converts the record at tt only. `make long_trims` runs the rest through
+`signoff sim`. The runs made so far are below (the same design, nominal
+devices for the record, mismatch samples 1 and 2 for the residual); samples
+3 and 4 at ss_cold and ff_hot and samples 2 to 4 at tt have not been
+trimmed.
+
+| Row | Figure | Run |
+|---|---|---|
+| record | 0 at ss_cold, 1 at ff_hot (aperture delay 100 and 118 ps) | record, `make long_trims` |
+| residual | 2.50 and 1.50 at ss_cold samples 1 and 2, 2.50 and 2.50 at ff_hot samples 1 and 2 (offsets before trim up to 20.5 mV) | chip, `make long_trims` |
 
 The planted faults were both caught in that run: the bridge-band fault by
 the frame row (4 wrong codes at tt) and the layout fault (one unit of group
 8 entered as group 7) by LVS of the array's configuration.
 
-The staircase bench's codes at typical of the first cut are plotted below
-(staircase bench, tt, trim codes 16, schematic without floorplan wires).
+The staircase bench's codes at typical are plotted below (staircase bench,
+tt, trim codes 16, CI run of commit 69436c1, schematic with the extracted
+array), made by `benches/plot_record.py` from the run's `staircase.txt`.
 
 ![Codes of the staircase bench at typical](doc/staircase_tt.png)
 
@@ -81,6 +94,7 @@ contain.
 | Command | What it does |
 |---|---|
 | `make run` | Builds the logic and the array layout, trims every comparator on the transistor fixture at typical, converts 24 samples of an 18.33 MHz tone on the whole circuit and writes `build/run/record.png` (about an hour on one core) |
+| `make long_trims` | Runs that CI cannot afford, through `signoff sim`: the fixture trim and residual of every mismatch sample at every corner, and the trimmed record at every corner (`CORNERS` and `SAMPLES` narrow it; about two CPU-hours a trim) |
 | `make test` | What CI runs: the unit tests, then `signoff run` on every configuration in `signoff/` (the drawn array's, then the macro's), then prints `signoff/pending` |
 
 `.ci/run` installs the packages that the tests use and then calls
@@ -111,15 +125,14 @@ The repository keeps one block a file.
 
 ## 5 CI time
 
-The CI run of commit 5f9ff49 took 80 minutes on eight cores, with other
-simulations sharing the machine for much of it. Two of its runs (power, and
-one pass of the chip bench's trim) were stopped by the machine's 23 GB of
-memory, because every deck then kept every node of its transient. The decks
-now save only the nodes that their figures read. A fixture trim at reltol
-1e-4 costs about two CPU-hours under CI load (the record bench's trim and
-record at tt took 111 CPU-minutes), against the target of 15, so CI trims
-one sample at tt and converts the record at tt only. A whole-circuit cycle
-cost 9.3 CPU-seconds under CI load (ripple bench, 25 conversions, 1250
-CPU-seconds) and 4.7 on a lightly loaded machine (record deck at tt, 590
-CPU-seconds for 125 cycles), against the target of 5. The 30-minute aim is
-out of reach while the residual row is trimmed on transistors.
+The CI run of commit 69436c1 took 100 minutes on eight cores, with two
+record trims of `make long_trims` and crossed-corner runs sharing the
+machine for most of it. The project's CI took 79 minutes for commit 686210b.
+A fixture trim at reltol 1e-4 costs about two CPU-hours (the chip bench's
+trim and residual of sample 1 at tt took 133 CPU-minutes in that run, the
+record bench's trim and record at tt 103), against the target of 15, so CI
+trims one sample at tt and converts the record at tt only. A whole-circuit
+cycle cost 5.2 CPU-seconds on a lightly loaded machine (frame bench at tt,
+126 CPU-seconds for 24 cycles) and 11 under CI load (staircase bench, about
+3,600 CPU-seconds for 320 cycles), against the target of 5. The 30-minute
+aim is out of reach while the residual row is trimmed on transistors.
