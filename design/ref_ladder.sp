@@ -30,9 +30,9 @@ XCREF    vref   vss    sky130_fd_pr__cap_mim_m3_1  w=30  l=30  m=13    $ 23.6 pF
 
 * --------------------------------------------------------------- tap decoupling
 * Each tap's pull at the decision is its plates' charge over this capacitance,
-* decaying with the tap's time constant (about 6 ns) for the 1.25 ns from tapc
-* to the fire edge. At 4.75 pF the pull reached 17 to 22 mV on comparators 1
-* and 7, past half an LSB with the other offsets; 9.5 pF halves it.
+* decaying with the tap's time constant (about 7 ns) for the 1.25 ns from tapc
+* to the fire edge. At 4.75 pF the pull reached 16 to 22 mV on comparators 1
+* and 7, close to half an LSB; 9.5 pF takes about a third off it.
 XCT1     t1     vss    sky130_fd_pr__cap_mim_m3_1  w=28  l=28  m=6     $ 9.5 pF
 XCT2     t2     vss    sky130_fd_pr__cap_mim_m3_1  w=28  l=28  m=6     $ 9.5 pF
 XCT3     t3     vss    sky130_fd_pr__cap_mim_m3_1  w=28  l=28  m=6     $ 9.5 pF
