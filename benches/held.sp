@@ -39,6 +39,14 @@ let slope = 1.5e8
 * plates are read 0.2 ns before the SAR fires in c2, with the DAC at code 32.
 * A read that finds no fire edge leaves 2 kV in its column, which held.py
 * refuses.
+* flash top-plate differences, named so that a loop index can end the name
+let top1 = v(xmacro.xcore.xflash1.top_p) - v(xmacro.xcore.xflash1.top_n)
+let top2 = v(xmacro.xcore.xflash2.top_p) - v(xmacro.xcore.xflash2.top_n)
+let top3 = v(xmacro.xcore.xflash3.top_p) - v(xmacro.xcore.xflash3.top_n)
+let top4 = v(xmacro.xcore.xflash4.top_p) - v(xmacro.xcore.xflash4.top_n)
+let top5 = v(xmacro.xcore.xflash5.top_p) - v(xmacro.xcore.xflash5.top_n)
+let top6 = v(xmacro.xcore.xflash6.top_p) - v(xmacro.xcore.xflash6.top_n)
+let top7 = v(xmacro.xcore.xflash7.top_p) - v(xmacro.xcore.xflash7.top_n)
 * kind: 0 warm-up, 1 static calibration, 2 ramp
 echo "# frame kind level slope crossing clock sar f1 f2 f3 f4 f5 f6 f7" > held.txt
 * frame 0
@@ -46,62 +54,14 @@ meas tran clock_edge when v(clk)=$&half rise=1 from=21.5n to=23.5n
 meas tran sar_p find v(xmacro.xcore.sar_p) at=29.8n
 meas tran sar_n find v(xmacro.xcore.sar_n) at=29.8n
 let sar = sar_p - sar_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f1)=$&half rise=1 from=24.50n to=27.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash1.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash1.top_n) at=$&read_at
-let f1 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f2)=$&half rise=1 from=24.50n to=27.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash2.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash2.top_n) at=$&read_at
-let f2 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f3)=$&half rise=1 from=24.50n to=27.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash3.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash3.top_n) at=$&read_at
-let f3 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f4)=$&half rise=1 from=24.50n to=27.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash4.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash4.top_n) at=$&read_at
-let f4 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f5)=$&half rise=1 from=24.50n to=27.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash5.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash5.top_n) at=$&read_at
-let f5 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f6)=$&half rise=1 from=24.50n to=27.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash6.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash6.top_n) at=$&read_at
-let f6 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f7)=$&half rise=1 from=24.50n to=27.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash7.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash7.top_n) at=$&read_at
-let f7 = top_p - top_n
+foreach k 1 2 3 4 5 6 7
+  let fire_at = -1
+  let top = 2e3
+  meas tran fire_at when v(xmacro.xcore.fire_f$k)=$&half rise=1 from=24.50n to=27.00n
+  let read_at = fire_at - 20e-12
+  meas tran top find top$k at=$&read_at
+  let f$k = top
+end
 let kind = 0
 let level = 0.025
 let frame_slope = 0
@@ -113,62 +73,14 @@ meas tran clock_edge when v(clk)=$&half rise=1 from=46.5n to=48.5n
 meas tran sar_p find v(xmacro.xcore.sar_p) at=54.8n
 meas tran sar_n find v(xmacro.xcore.sar_n) at=54.8n
 let sar = sar_p - sar_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f1)=$&half rise=1 from=49.50n to=52.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash1.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash1.top_n) at=$&read_at
-let f1 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f2)=$&half rise=1 from=49.50n to=52.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash2.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash2.top_n) at=$&read_at
-let f2 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f3)=$&half rise=1 from=49.50n to=52.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash3.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash3.top_n) at=$&read_at
-let f3 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f4)=$&half rise=1 from=49.50n to=52.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash4.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash4.top_n) at=$&read_at
-let f4 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f5)=$&half rise=1 from=49.50n to=52.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash5.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash5.top_n) at=$&read_at
-let f5 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f6)=$&half rise=1 from=49.50n to=52.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash6.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash6.top_n) at=$&read_at
-let f6 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f7)=$&half rise=1 from=49.50n to=52.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash7.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash7.top_n) at=$&read_at
-let f7 = top_p - top_n
+foreach k 1 2 3 4 5 6 7
+  let fire_at = -1
+  let top = 2e3
+  meas tran fire_at when v(xmacro.xcore.fire_f$k)=$&half rise=1 from=49.50n to=52.00n
+  let read_at = fire_at - 20e-12
+  meas tran top find top$k at=$&read_at
+  let f$k = top
+end
 let kind = 1
 let level = 0.0
 let frame_slope = 0
@@ -180,62 +92,14 @@ meas tran clock_edge when v(clk)=$&half rise=1 from=71.5n to=73.5n
 meas tran sar_p find v(xmacro.xcore.sar_p) at=79.8n
 meas tran sar_n find v(xmacro.xcore.sar_n) at=79.8n
 let sar = sar_p - sar_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f1)=$&half rise=1 from=74.50n to=77.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash1.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash1.top_n) at=$&read_at
-let f1 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f2)=$&half rise=1 from=74.50n to=77.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash2.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash2.top_n) at=$&read_at
-let f2 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f3)=$&half rise=1 from=74.50n to=77.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash3.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash3.top_n) at=$&read_at
-let f3 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f4)=$&half rise=1 from=74.50n to=77.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash4.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash4.top_n) at=$&read_at
-let f4 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f5)=$&half rise=1 from=74.50n to=77.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash5.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash5.top_n) at=$&read_at
-let f5 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f6)=$&half rise=1 from=74.50n to=77.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash6.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash6.top_n) at=$&read_at
-let f6 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f7)=$&half rise=1 from=74.50n to=77.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash7.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash7.top_n) at=$&read_at
-let f7 = top_p - top_n
+foreach k 1 2 3 4 5 6 7
+  let fire_at = -1
+  let top = 2e3
+  meas tran fire_at when v(xmacro.xcore.fire_f$k)=$&half rise=1 from=74.50n to=77.00n
+  let read_at = fire_at - 20e-12
+  meas tran top find top$k at=$&read_at
+  let f$k = top
+end
 let kind = 1
 let level = 0.05
 let frame_slope = 0
@@ -247,62 +111,14 @@ meas tran clock_edge when v(clk)=$&half rise=1 from=96.5n to=98.5n
 meas tran sar_p find v(xmacro.xcore.sar_p) at=104.8n
 meas tran sar_n find v(xmacro.xcore.sar_n) at=104.8n
 let sar = sar_p - sar_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f1)=$&half rise=1 from=99.50n to=102.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash1.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash1.top_n) at=$&read_at
-let f1 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f2)=$&half rise=1 from=99.50n to=102.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash2.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash2.top_n) at=$&read_at
-let f2 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f3)=$&half rise=1 from=99.50n to=102.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash3.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash3.top_n) at=$&read_at
-let f3 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f4)=$&half rise=1 from=99.50n to=102.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash4.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash4.top_n) at=$&read_at
-let f4 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f5)=$&half rise=1 from=99.50n to=102.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash5.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash5.top_n) at=$&read_at
-let f5 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f6)=$&half rise=1 from=99.50n to=102.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash6.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash6.top_n) at=$&read_at
-let f6 = top_p - top_n
-let fire_at = -1
-let top_p = 1e3
-let top_n = -1e3
-meas tran fire_at when v(xmacro.xcore.fire_f7)=$&half rise=1 from=99.50n to=102.00n
-let read_at = fire_at - 20e-12
-meas tran top_p find v(xmacro.xcore.xflash7.top_p) at=$&read_at
-meas tran top_n find v(xmacro.xcore.xflash7.top_n) at=$&read_at
-let f7 = top_p - top_n
+foreach k 1 2 3 4 5 6 7
+  let fire_at = -1
+  let top = 2e3
+  meas tran fire_at when v(xmacro.xcore.fire_f$k)=$&half rise=1 from=99.50n to=102.00n
+  let read_at = fire_at - 20e-12
+  meas tran top find top$k at=$&read_at
+  let f$k = top
+end
 let kind = 2
 let level = 0.0
 let frame_slope = slope
