@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from fixture import Fixture  # noqa: E402
+from fixture import Fixture, trim_everywhere  # noqa: E402
 from measures import worst_magnitude  # noqa: E402
 from trim import GarbledReadout, pick_code  # noqa: E402
 from trim.procedure import CENTRE_CODE, CODES  # noqa: E402
@@ -40,7 +40,7 @@ def main():
     # target long_trims sets FOREFLASH_TRIM_ALL=1 and trims every sample.
     sample = int(os.environ.get("SIGNOFF_SEED") or 0) % 10_000
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    if os.environ.get("FOREFLASH_TRIM_ALL") != "1" and (corner, sample) not in TRIMMED:
+    if not trim_everywhere() and (corner, sample) not in TRIMMED:
         print(f"note: mismatch sample {sample} at {corner} is not trimmed: CI trims only "
               + ", ".join(f"sample {number} at {name}" for name, number in TRIMMED))
         return

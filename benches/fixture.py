@@ -15,6 +15,7 @@ comparator), so every tap carries the charge it carries in the whole
 circuit. Comparators 1 to 4 and the SAR comparator are swept in one pass,
 5 to 7 in a second.
 """
+import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -59,6 +60,12 @@ INPUT_OF = {0: "a", 6: "a", 1: "b", 5: "b", 2: "c", 4: "c", 3: "d", 7: "d"}
 # they are swept together but searched in different passes.
 SWEEP_PASSES = ([0, 1, 2, 3, 7], [4, 5, 6])
 SEARCH_PASSES = ([0, 1, 2, 7], [3, 4, 5, 6])
+
+
+def trim_everywhere():
+    """True where the make target long_trims asks for a trim at every corner
+    and sample, beyond the ones that CI runs."""
+    return os.environ.get("FOREFLASH_TRIM_ALL") == "1"
 
 
 def frame_start_ns(frame):

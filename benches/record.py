@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from deck import expand, with_parameters  # noqa: E402
-from fixture import Fixture, FixtureError  # noqa: E402
+from fixture import Fixture, FixtureError, trim_everywhere  # noqa: E402
 from measures import (BadRecord, conversions, crossing_near, held_input, ideal_code, max_code_error,  # noqa: E402
                       median, read_waveform, trip_levels, value_at)
 from post import NAMES  # noqa: E402
@@ -40,7 +40,7 @@ def main():
     # the record at typical only. The make target long_trims sets
     # FOREFLASH_TRIM_ALL=1 and converts it at every corner.
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    if os.environ.get("FOREFLASH_TRIM_ALL") != "1" and corner not in CORNERS:
+    if not trim_everywhere() and corner not in CORNERS:
         print(f"note: no record at {corner}: CI trims and converts at {', '.join(CORNERS)} only")
         return
 
