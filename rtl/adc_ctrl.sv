@@ -29,6 +29,7 @@ module adc_ctrl (
     logic       in_c0, in_c1, in_c2, in_c3, in_c4;
     logic [6:0] therm;
     logic       b2, b1;
+    logic       trim_frame;
 
     function automatic logic [2:0] ones(input logic [6:0] bits);
         integer i;
@@ -77,6 +78,11 @@ module adc_ctrl (
         if (!reset_n) late <= 1'b0;
         else          late <= track;
 
+    // Mode of the whole frame, taken with the first DAC code
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)   trim_frame <= 1'b0;
+        else if (in_c1) trim_frame <= trim_en;
+
     // ------------------------------------------------------------ decisions
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)   therm <= 7'd0;
@@ -107,14 +113,14 @@ module adc_ctrl (
                 lo <= {~TEST1_HI, ~qf};
             end
         end else if (in_c2) begin
-            if (!trim_en) begin
+            if (!trim_frame) begin
                 hi[7] <= qs;
                 lo[7] <= ~qs;
                 hi[8] <= 1'b1;
                 lo[8] <= 1'b0;
             end
         end else if (in_c3) begin
-            if (!trim_en) begin
+            if (!trim_frame) begin
                 hi[8] <= qs;
                 lo[8] <= ~qs;
                 hi[9] <= 1'b1;
