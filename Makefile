@@ -9,9 +9,9 @@ KIT       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY   := $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(KIT)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all rtl gates layout layout_plot unit signoff test run long_trims clean
+.PHONY: all rtl gates layout layout_plot flow unit signoff test run long_trims clean
 
-all: rtl gates layout
+all: rtl gates layout model flow
 
 # ------------------------------------------------------------------ d_cosim view
 rtl: $(BUILD)/rtl/adc_ctrl_cosim.vvp
@@ -19,6 +19,19 @@ rtl: $(BUILD)/rtl/adc_ctrl_cosim.vvp
 $(BUILD)/rtl/adc_ctrl_cosim.vvp: rtl/adc_ctrl_cosim.sv rtl/adc_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -s adc_ctrl_cosim -o $@ $^
+
+# ------------------------------------------------------------------ real-number model
+.PHONY: model
+model: $(BUILD)/model/model_bench.vvp
+
+$(BUILD)/model/model_bench.vvp: model/foreflash_sar_model.sv model/model_bench.sv rtl/adc_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s model_bench -o $@ $^
+
+# ------------------------------------------------------------------ OpenROAD flow
+# The stock flow in $(FLOW_HOME), work area under build/flow
+flow:
+	flow/run.sh
 
 # ------------------------------------------------------------------ gate-level view
 gates: $(BUILD)/gates/adc_ctrl_gates.sp

@@ -37,10 +37,11 @@ SEARCH_SPAN_MV = 128.0
 SEARCH_STEPS = 7
 
 # The raw pins show frame f's decisions from the c0 edge of frame f + 1, after
-# the clock tree, the register and the output buffer (1.3 ns at ss_cold).
-# Trim codes and input levels change 1 ns into c0, a bisection step is
-# integrated from 2 ns to 3 ns, and every input has 2 ns left to settle
-# before the sampling edge that starts c1.
+# the clock tree, the register and the output buffer, up to about 2.5 ns at
+# ss_cold with the routed logic's delays. Trim codes and input levels change
+# 1 ns into c0, a bisection step is integrated from 2.8 ns to 3.8 ns, and
+# every input has 1.2 ns, over ten time constants of its source and
+# sampler, left to settle before the sampling edge that starts c1.
 LEVEL_NS = 1.0
 
 # A flash comparator's trim units charge to vref between tapc's fall in c2
@@ -48,8 +49,8 @@ LEVEL_NS = 1.0
 # the frame before, once that frame's flash decision is registered. The SAR
 # comparator's trim steps in c2 of its own frame, so its code changes in c0.
 FLASH_CODE_NS = -FRAME_NS + 2 * PERIOD_NS + 1.0
-READ_NS = 2.5
-WINDOW_NS = 2.0
+READ_NS = 3.5
+WINDOW_NS = 2.8
 WINDOW_WIDTH_NS = 1.0
 SETTLE_READ_NS = WINDOW_NS + WINDOW_WIDTH_NS + 0.5
 
@@ -121,11 +122,11 @@ class Fixture:
             swept = [index for index in swept if index in indices]
             searched = [index for index in searched if index in indices] if self.search_centre else []
             if swept:
-                jobs.append((swept, codes, {index: CENTRE_CODE for index in searched}))
+                jobs.append((swept, codes, {index: [CENTRE_CODE] for index in searched}))
         readouts = {}
-        for found, offsets in self._run_passes(jobs):
+        for found, thresholds in self._run_passes(jobs):
             readouts.update(found)
-            self.centre_offsets.update(offsets)
+            self.centre_offsets.update({index: value for (index, _), value in thresholds.items()})
         return readouts
 
     def threshold_error_mv(self, codes):
@@ -135,12 +136,30 @@ class Fixture:
                   if code == CENTRE_CODE and index in self.centre_offsets}
         jobs = []
         for searched in SEARCH_PASSES:
-            chosen = {index: code for index, code in codes.items() if index in searched and index not in errors}
+            chosen = {index: [code] for index, code in codes.items() if index in searched and index not in errors}
             if chosen:
                 jobs.append(([], [], chosen))
         for _, found in self._run_passes(jobs):
-            errors.update(found)
+            errors.update({index: value for (index, _), value in found.items()})
         return errors
+
+    def thresholds_at_codes(self, indices, codes):
+        """Threshold error in mV of every comparator in indices at each of
+        codes, {index: {code: error}}, from one transient a search pass with
+        the searches of each comparator run one after another."""
+        codes = list(codes)
+        if len(set(codes)) != len(codes):
+            raise ValueError(f"codes {codes} repeat")
+        jobs = []
+        for searched in SEARCH_PASSES:
+            chosen = {index: codes for index in indices if index in searched}
+            if chosen:
+                jobs.append(([], [], chosen))
+        table = {index: {} for index in indices}
+        for _, found in self._run_passes(jobs):
+            for (index, code), value in found.items():
+                table[index][code] = value
+        return table
 
     def _run_passes(self, jobs):
         """Results of each pass in jobs, run parallel at a time."""
@@ -155,34 +174,38 @@ class Fixture:
         """A PWL of one level a frame, changing at_ns after the frame's c0 edge."""
         return frame_pwl(levels, frame_start_ns, at_ns, scale, EDGE_NS)
 
-    def _input(self, name, levels_mv, search, first, count):
+    def _input(self, name, levels_mv, search, first, count, repeats=1):
         """One differential input, 50 ohm a side.
 
-        levels_mv gives the level of each frame. A searched input adds the
-        bisection node, whose search decides in frames first to
-        first + count - 2. A bench integrator moves the node in each of the
-        frames after those by the next step, down where the raw pin shows a
-        one for the frame before and up where it shows a zero.
+        levels_mv gives the level of each frame. A searched input adds one
+        bisection node a search; search j decides in frames first + j count
+        to first + (j + 1) count - 2. A bench integrator moves its node in
+        each of the frames after those by the next step, down where the raw
+        pin shows a one for the frame before and up where it shows a zero.
         """
         lines = [f"Vbase_{name} base_{name} 0 " + self._frame_pwl([level / 1000 for level in levels_mv], 1.0)]
-        offset = "0"
-        if search is not None:
+        offsets = []
+        for number in range(repeats if search is not None else 0):
+            node = f"{name}{number}" if repeats > 1 else name
+            start_frame = first + number * count
             steps = ["0 0"]
             for step in range(1, count):
                 size = SEARCH_SPAN_MV / 4 / 2 ** (step - 1) / 1000
-                start = frame_start_ns(first + step) + WINDOW_NS
+                start = frame_start_ns(start_frame + step) + WINDOW_NS
                 steps += [f"{start:.3f}n 0", f"{start + EDGE_NS:.3f}n {size:.9f}",
                           f"{start + WINDOW_WIDTH_NS:.3f}n {size:.9f}",
                           f"{start + WINDOW_WIDTH_NS + EDGE_NS:.3f}n 0"]
-            gate = [1.0] * (first + count) + [0.0] * (len(levels_mv) - first - count)
-            lines += [f"Vstep_{name} step_{name} 0 pwl(" + " ".join(steps) + ")",
-                      f"Vgate_{name} gate_{name} 0 " + self._frame_pwl(gate, 1.0),
+            gate = [1.0 if (number == 0 or frame >= start_frame) and frame < start_frame + count else 0.0
+                    for frame in range(len(levels_mv))]
+            lines += [f"Vstep_{node} step_{node} 0 pwl(" + " ".join(steps) + ")",
+                      f"Vgate_{node} gate_{node} 0 " + self._frame_pwl(gate, 1.0),
                       "* 1 nF integrates the step size, in amperes, over the 1 ns window",
-                      f"Csearch_{name} search_{name} 0 1n",
-                      f"Rsearch_{name} search_{name} 0 1e12",
-                      f"Bsearch_{name} 0 search_{name} I = v(step_{name}) * "
+                      f"Csearch_{node} search_{node} 0 1n",
+                      f"Rsearch_{node} search_{node} 0 1e12",
+                      f"Bsearch_{node} 0 search_{node} I = v(step_{node}) * "
                       f"(v({_raw(search)}) > {self.vdd / 2:.3f} ? -1 : 1)"]
-            offset = f"v(gate_{name}) * v(search_{name})"
+            offsets.append(f"v(gate_{node}) * v(search_{node})")
+        offset = " + ".join(offsets) if offsets else "0"
         lines += [f"Bin_{name}p in_{name}p_source 0 V = 0.6 + (v(base_{name}) + {offset}) / 2",
                   f"Bin_{name}n in_{name}n_source 0 V = 0.6 - (v(base_{name}) + {offset}) / 2",
                   f"Rin_{name}p in_{name}p_source in_{name}p 50",
@@ -273,8 +296,8 @@ class Fixture:
                 lines.append(f"Vtrim{index}_{bit} trim{index}_{bit} 0 " + self._frame_pwl(levels, self.vdd, at))
         # Only the raw pins and the search nodes are kept, because every node
         # over a pass would take gigabytes.
-        saved = [f"v({_raw(index)})" for index in range(8)] + [f"v(search_{name})" for name in INPUTS
-                                                               if f"Csearch_{name} " in "\n".join(lines)]
+        nodes = re.findall(r"^Csearch_(\S+) ", "\n".join(lines), re.MULTILINE)
+        saved = [f"v({_raw(index)})" for index in range(8)] + [f"v(search_{node})" for node in nodes]
         lines += ["", ".save " + " ".join(saved), ".control", *control, ".endc", ".end", ""]
         return "\n".join(lines)
 
@@ -308,11 +331,18 @@ class Fixture:
 
     def _run_pass(self, swept, codes, searched):
         """One transient: a frame that brings every tap to its steady charge,
-        a bisection of each threshold in searched at its code, then, where
-        swept is not empty, a warm-up frame and one frame a code of codes for
-        the comparators in swept, and a last frame that shows the last code's
-        decision on the raw pins."""
-        search_frames = 1 + SEARCH_STEPS if searched else 0
+        the bisections of each threshold in searched ({index: codes}, every
+        index with as many codes, searched one code after another), then,
+        where swept is not empty, a warm-up frame and one frame a code of
+        codes for the comparators in swept, and a last frame that shows the
+        last code's decision on the raw pins. Returns the sweep readouts and
+        {(index, code): threshold error in mV}."""
+        repeats = {len(list_of_codes) for list_of_codes in searched.values()}
+        if len(repeats) > 1:
+            raise ValueError(f"searched comparators take unequal numbers of codes: {searched}")
+        repeats = repeats.pop() if repeats else 0
+        count = 1 + SEARCH_STEPS
+        search_frames = count * repeats
         sweep_frames = 1 + len(codes) if swept else 0
         first = 1
         frames = first + search_frames + sweep_frames + (1 if swept else 0)
@@ -320,7 +350,12 @@ class Fixture:
         # trim codes a frame
         trim_levels = {}
         for index in range(8):
-            levels = [searched.get(index, self.trim_codes[index])] * (first + search_frames)
+            if index in searched:
+                levels = [searched[index][0]] * first
+                for code in searched[index]:
+                    levels += [code] * count
+            else:
+                levels = [self.trim_codes[index]] * (first + search_frames)
             if swept:
                 tail = [codes[0]] + list(codes) + [codes[-1]] if index in swept else [self.trim_codes[index]] * (sweep_frames + 1)
                 levels += tail
@@ -333,22 +368,25 @@ class Fixture:
             sweep = next((index for index in swept if INPUT_OF[index] == name), None)
             levels = [0.0 if search is None else threshold_target_mv(search)] * (first + search_frames)
             levels += [0.0 if sweep is None else threshold_target_mv(sweep)] * (frames - first - search_frames)
-            inputs[name] = self._input(name, levels, search, first, search_frames)
+            inputs[name] = self._input(name, levels, search, first, count, max(repeats, 1))
 
         # readout
         stop = frame_start_ns(frames - 1) + SETTLE_READ_NS + 0.5 if not swept else frame_start_ns(frames - 1) + READ_NS + 0.5
         control = [f"tran 0.1n {stop:.3f}n"]
         for index in searched:
             name = INPUT_OF[index]
-            for step in range(first + 1, first + search_frames):
-                at = frame_start_ns(step) + READ_NS
-                control += ["let level = -1", "let moved = -1",
-                            f"meas tran level find v({_raw(index)}) at={at:.3f}n",
-                            f"meas tran moved find v(search_{name}) at={at - WINDOW_WIDTH_NS:.3f}n",
-                            f"echo \"search {index} {step - first} $&moved $&level\""]
-            at = frame_start_ns(first + search_frames - 1) + SETTLE_READ_NS
-            control += ["let found = -1", f"meas tran found find v(search_{name}) at={at:.3f}n",
-                        f"echo \"threshold {index} $&found\""]
+            for number, code in enumerate(searched[index]):
+                node = f"{name}{number}" if repeats > 1 else name
+                start_frame = first + number * count
+                for step in range(start_frame + 1, start_frame + count):
+                    at = frame_start_ns(step) + READ_NS
+                    control += ["let level = -1", "let moved = -1",
+                                f"meas tran level find v({_raw(index)}) at={at:.3f}n",
+                                f"meas tran moved find v(search_{node}) at={at - WINDOW_WIDTH_NS:.3f}n",
+                                f"echo \"search {index} {code} {step - start_frame} $&moved $&level\""]
+                at = frame_start_ns(start_frame + count - 1) + SETTLE_READ_NS
+                control += ["let found = -1", f"meas tran found find v(search_{node}) at={at:.3f}n",
+                            f"echo \"threshold {index} {code} $&found\""]
         for frame in range(first + search_frames + 1, first + search_frames + sweep_frames):
             for index in swept:
                 at = frame_start_ns(frame + 1) + READ_NS
@@ -356,7 +394,10 @@ class Fixture:
                             f"meas tran level find v({_raw(index)}) at={at:.3f}n",
                             f"echo \"sweep {index} {trim_levels[index][frame]} $&level\""]
         control.append("rusage time")
-        name = "pass_" + "_".join(map(str, sorted(set(swept) | set(searched))))
+        # every pass of a bench keeps its own deck and log
+        name = ("sweep_" if swept else "search_") + "_".join(map(str, sorted(set(swept) | set(searched))))
+        if repeats > 1:
+            name += "_codes_" + "_".join(map(str, next(iter(searched.values()))))
         output = self._run(name, self.deck("fixture pass", trim_levels, inputs, control))
 
         # sweep readouts
@@ -370,18 +411,21 @@ class Fixture:
                 raise GarbledReadout(f"comparator {index}: {len(readouts[index])} of {len(codes)} codes read")
 
         # search results
-        offsets = {}
+        thresholds = {}
         for index in searched:
-            steps = re.findall(rf"^search {index} \d+ (\S+) (\S+)$", output, re.MULTILINE)
-            if len(steps) != SEARCH_STEPS:
-                raise FixtureError(f"comparator {index}: {len(steps)} of {SEARCH_STEPS} search steps read")
-            for _, level in steps:
-                self._logic(level)
-            found = re.search(rf"^threshold {index} (\S+)$", output, re.MULTILINE)
-            if not found:
-                raise FixtureError(f"comparator {index}: no threshold printed")
-            offset = float(found.group(1)) * 1000.0
-            if abs(offset) > SEARCH_SPAN_MV / 2 - 1.0:
-                raise FixtureError(f"comparator {index}: threshold at the edge of the search range ({offset:+.1f} mV)")
-            offsets[index] = offset
-        return readouts, offsets
+            for code in searched[index]:
+                steps = re.findall(rf"^search {index} {code} \d+ (\S+) (\S+)$", output, re.MULTILINE)
+                if len(steps) != SEARCH_STEPS:
+                    raise FixtureError(f"comparator {index} at code {code}: "
+                                       f"{len(steps)} of {SEARCH_STEPS} search steps read")
+                for _, level in steps:
+                    self._logic(level)
+                found = re.search(rf"^threshold {index} {code} (\S+)$", output, re.MULTILINE)
+                if not found:
+                    raise FixtureError(f"comparator {index} at code {code}: no threshold printed")
+                offset = float(found.group(1)) * 1000.0
+                if abs(offset) > SEARCH_SPAN_MV / 2 - 1.0:
+                    raise FixtureError(f"comparator {index} at code {code}: threshold at the edge of the "
+                                       f"search range ({offset:+.1f} mV)")
+                thresholds[(index, code)] = offset
+        return readouts, thresholds

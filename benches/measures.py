@@ -123,12 +123,14 @@ def decode_code(levels, vdd):
     return code
 
 
-def conversions(wave, vdd, count, names, read_delay=22.5e-9):
+def conversions(wave, vdd, count, names, read_delay=23.5e-9):
     """(sampling instant, input, code) of the first count conversions.
 
     names maps phi_se, vinp, vinn, dvalid and dout0 .. dout5 to columns of
     wave. A conversion is sampled where phi_se falls and read read_delay
-    later, in the cycle where dvalid is high. Its code is None where dvalid
+    later, in the cycle where dvalid is high. That is 3.5 ns into the c0
+    cycle after the conversion, because the routed logic's code outputs
+    settle up to about 2.5 ns after its clock edge at ss_cold. Its code is None where dvalid
     is low or an output is not at a logic level there. Conversions that the
     record ends before are left out, so the list can be shorter than count.
     """

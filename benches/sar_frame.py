@@ -58,18 +58,25 @@ class BenchError(RuntimeError):
     """A run that failed, or a decision or figure that cannot be read."""
 
 
-def clock_to_q_ns(vdd, logic=ROOT / "design" / "adc_logic.sp"):
-    """The logic's clock-to-Q at the corner, read from the d_cosim view's tcq."""
-    found = re.search(r"^\.param\s+tcq\s*=\s*\{vdd < (\S+) \? (\S+) : \(vdd < (\S+) \? (\S+) :\s*(\S+)\)\}",
+def logic_delay_ns(vdd, name="tcq", logic=ROOT / "design" / "adc_logic.sp"):
+    """A delay of the d_cosim view at the corner: tcq, or one of the later
+    classes that it adds to tcq (phase_delay, track_rise, track_fall,
+    late_rise, late_fall, code_delay)."""
+    found = re.search(rf"^\.param\s+{name}\s*=\s*\{{vdd < (\S+) \? (\S+) : \(vdd < (\S+) \? (\S+) :\s*(\S+)\)\}}",
                       Path(logic).read_text(), re.MULTILINE)
     if not found:
-        raise BenchError(f"no tcq parameter in {logic}")
+        raise BenchError(f"no {name} parameter in {logic}")
     slow_below, slow, fast_from, typical, fast = (float(value) for value in found.groups())
     if vdd < slow_below:
         return slow * 1e9
     if vdd < fast_from:
         return typical * 1e9
     return fast * 1e9
+
+
+def clock_to_q_ns(vdd, logic=ROOT / "design" / "adc_logic.sp"):
+    """The logic's clock-to-Q at the corner, read from the d_cosim view's tcq."""
+    return logic_delay_ns(vdd, "tcq", logic)
 
 
 def frame_start_ns(frame):
@@ -172,16 +179,18 @@ class SarFrameBench:
                 points += [f"{edge - EDGE_NS / 2:.3f}n {low:g}", f"{edge + EDGE_NS / 2:.3f}n {high:g}"]
         return "pwl(" + " ".join(points) + ")"
 
-    def _logic_output(self, name, windows, frames, initial, pins):
+    def _logic_output(self, name, windows, frames, initial, pins, rise="", fall=""):
         """A register output high in windows (start, end) of each frame, in ns
-        from the frame's c0 edge, launched at clock-to-Q through a buf_2 a pin."""
-        delay = clock_to_q_ns(self.vdd)
+        from the frame's c0 edge, launched at clock-to-Q through a buf_2 a pin.
+        rise and fall name the d_cosim view's later class of that edge."""
+        delay = {1: clock_to_q_ns(self.vdd) + (logic_delay_ns(self.vdd, rise) if rise else 0.0),
+                 0: clock_to_q_ns(self.vdd) + (logic_delay_ns(self.vdd, fall) if fall else 0.0)}
         level = initial
         points = [f"0 {self.vdd * level:g}"]
         for frame in range(frames):
             for start, end in windows:
                 for at, new in ((start, 1), (end, 0)):
-                    edge = frame_start_ns(frame) + at + delay
+                    edge = frame_start_ns(frame) + at + delay[new]
                     if new != level:
                         points += [f"{edge - EDGE_NS / 2:.3f}n {self.vdd * level:g}",
                                    f"{edge + EDGE_NS / 2:.3f}n {self.vdd * new:g}"]
@@ -213,10 +222,12 @@ class SarFrameBench:
                  "* ---------------------------------------------------------------- logic outputs"]
         # track in c0, late from c0's falling edge to c1's, flash_en in c1,
         # sar_en and the code-32 DAC enables from c2 to c4
-        lines += self._logic_output("track", [(0, period)], count, 1, ["track"])
-        lines += self._logic_output("late", [(period / 2, period * 1.5)], count, 0, ["late"])
-        lines += self._logic_output("flash_en", [(period, 2 * period)], count, 0, ["flash_en"])
-        lines += self._logic_output("sar_en", [(2 * period, FRAME_NS)], count, 0, ["sar_en"])
+        lines += self._logic_output("track", [(0, period)], count, 1, ["track"], "track_rise", "track_fall")
+        lines += self._logic_output("late", [(period / 2, period * 1.5)], count, 0, ["late"], "late_rise", "late_fall")
+        lines += self._logic_output("flash_en", [(period, 2 * period)], count, 0, ["flash_en"],
+                                    "phase_delay", "phase_delay")
+        lines += self._logic_output("sar_en", [(2 * period, FRAME_NS)], count, 0, ["sar_en"],
+                                    "phase_delay", "phase_delay")
         lines += self._logic_output("dac_on", [(2 * period, FRAME_NS)], count, 0, DAC_HIGH)
         lines.append("Vdac_off dac_off 0 0")
         lines += ["",

@@ -9,17 +9,28 @@
 
 * ------------------------------------------------------------ corner timing
 * A deck knows its corner only by vdd (1.71 slow, 1.80 typical, 1.89 fast),
-* so the register timing is chosen from it. Figures are the kit's Liberty
-* (ss_n40C_1v60, tt_025C_1v80, ff_100C_1v95) at 66 ps clock slew and 4 fF
-* load. Most outputs come from dfrtp_1, and every output leaves d_cosim
-* after the larger of its rise and fall (tcq). track comes from dfstp_1 and
-* late from dfrtn_1, whose rising edges are later still, so each gets a
-* buffer that adds the difference on its rise. The output ramp is the
-* dfrtp_1 20-80 % transition stretched to 0-100 %.
-.param tcq        = {vdd < 1.755 ? 765e-12 : (vdd < 1.845 ? 368e-12 : 247e-12)}
-.param track_rise = {vdd < 1.755 ? 480e-12 : (vdd < 1.845 ? 140e-12 :  60e-12)}
-.param late_rise  = {vdd < 1.755 ?  78e-12 : (vdd < 1.845 ?  31e-12 :  18e-12)}
-.param tramp      = {vdd < 1.755 ? 172e-12 : (vdd < 1.845 ?  93e-12 :  72e-12)}
+* so the register timing is chosen from it. Figures are the routed adc_ctrl's
+* delays and slews from its clock pin to each output, printed by
+* `benches/flow.py --bridges` on the routed and extracted netlist with the
+* Liberty views tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95 (no derate,
+* 12 fF a pin). The slow view's 1.60 V lies below ss_cold's 1.71 V, so the
+* slow figures are pessimistic, and the fast view is at -40 C.
+* The DAC enable registers sit on the clock pin's net, and every other
+* register behind the clock tree. d_cosim therefore sends every output after
+* tcq, the DAC enables' latest 50 % arrival less half a ramp, and a buffer a
+* pin adds each later class's difference: phase_delay on flash_en and
+* sar_en, track and late on each edge, and code_delay on dout, dvalid and
+* raw. The ramp is the slowest 20-80 % slew of the analog-facing pins
+* stretched to 0-100 %.
+*                      slow            typical          fast
+.param tcq         = {vdd < 1.755 ? 935e-12 : (vdd < 1.845 ? 437e-12 : 273e-12)}
+.param phase_delay = {vdd < 1.755 ? 564e-12 : (vdd < 1.845 ? 299e-12 : 206e-12)}
+.param track_rise  = {vdd < 1.755 ? 694e-12 : (vdd < 1.845 ? 351e-12 : 246e-12)}
+.param track_fall  = {vdd < 1.755 ? 488e-12 : (vdd < 1.845 ? 273e-12 : 186e-12)}
+.param late_rise   = {vdd < 1.755 ? 598e-12 : (vdd < 1.845 ? 303e-12 : 214e-12)}
+.param late_fall   = {vdd < 1.755 ? 434e-12 : (vdd < 1.845 ? 230e-12 : 164e-12)}
+.param code_delay  = {vdd < 1.755 ? 696e-12 : (vdd < 1.845 ? 357e-12 : 256e-12)}
+.param tramp       = {vdd < 1.755 ? 484e-12 : (vdd < 1.845 ? 245e-12 : 182e-12)}
 
 * ------------------------------------------------------------ input bridges
 * One threshold and no band, because an edge through an unknown state is
@@ -33,18 +44,37 @@ a_in [clk rst_n trim_en qf1 qf2 qf3 qf4 qf5 qf6 qf7 qs]
 * the repository path. Its path must stay in lower case, because ngspice
 * lowers the case of sim_args.
 a_ctrl [d_clk d_rst_n d_trim_en d_qf1 d_qf2 d_qf3 d_qf4 d_qf5 d_qf6 d_qf7 d_qs]
-+ [d_track_q d_late_q d_flash_en d_sar_en
++ [d_track_q d_late_q d_flash_en_q d_sar_en_q
 +  d_hi0 d_hi1 d_hi2 d_hi3 d_hi4 d_hi5 d_hi6 d_hi7 d_hi8 d_hi9
 +  d_lo0 d_lo1 d_lo2 d_lo3 d_lo4 d_lo5 d_lo6 d_lo7 d_lo8 d_lo9 d_dum
-+  d_dout0 d_dout1 d_dout2 d_dout3 d_dout4 d_dout5 d_dvalid
-+  d_raw0 d_raw1 d_raw2 d_raw3 d_raw4 d_raw5 d_raw6 d_raw7] control
++  d_dout0_q d_dout1_q d_dout2_q d_dout3_q d_dout4_q d_dout5_q d_dvalid_q
++  d_raw0_q d_raw1_q d_raw2_q d_raw3_q d_raw4_q d_raw5_q d_raw6_q d_raw7_q] control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_ctrl_cosim.vvp"] delay={tcq}
 
-* ------------------------------------------------------------ set and negative-edge registers
-a_track d_track_q d_track track_register
-a_late  d_late_q  d_late  late_register
-.model track_register d_buffer rise_delay={track_rise} fall_delay=1e-12
-.model late_register  d_buffer rise_delay={late_rise}  fall_delay=1e-12
+* ------------------------------------------------------------ registers behind the clock tree
+a_track    d_track_q    d_track    track_register
+a_late     d_late_q     d_late     late_register
+a_flash_en d_flash_en_q d_flash_en phase_register
+a_sar_en   d_sar_en_q   d_sar_en   phase_register
+a_dout0    d_dout0_q    d_dout0    code_register
+a_dout1    d_dout1_q    d_dout1    code_register
+a_dout2    d_dout2_q    d_dout2    code_register
+a_dout3    d_dout3_q    d_dout3    code_register
+a_dout4    d_dout4_q    d_dout4    code_register
+a_dout5    d_dout5_q    d_dout5    code_register
+a_dvalid   d_dvalid_q   d_dvalid   code_register
+a_raw0     d_raw0_q     d_raw0     code_register
+a_raw1     d_raw1_q     d_raw1     code_register
+a_raw2     d_raw2_q     d_raw2     code_register
+a_raw3     d_raw3_q     d_raw3     code_register
+a_raw4     d_raw4_q     d_raw4     code_register
+a_raw5     d_raw5_q     d_raw5     code_register
+a_raw6     d_raw6_q     d_raw6     code_register
+a_raw7     d_raw7_q     d_raw7     code_register
+.model track_register d_buffer rise_delay={track_rise}  fall_delay={track_fall}
+.model late_register  d_buffer rise_delay={late_rise}   fall_delay={late_fall}
+.model phase_register d_buffer rise_delay={phase_delay} fall_delay={phase_delay}
+.model code_register  d_buffer rise_delay={code_delay}  fall_delay={code_delay}
 
 * ------------------------------------------------------------ output bridges
 a_out [d_track d_late d_flash_en d_sar_en

@@ -68,8 +68,8 @@ subcircuit (``trim3_2`` is bit 2 of trim3).
      - Decisions of the last frame: raw[6:0] the flash thermometer, raw[7] the
        first SAR decision
 
-3 Conversion
-============
+3 Timing of a frame
+===================
 
 A frame is five clock cycles, c0 to c4. The table below gives what happens in
 each.
@@ -118,6 +118,40 @@ and 3 at 5.4, 4.5 and 2.5 mV below m x 150 mV, taps 5, 6 and 7 above by the
 same), so the thresholds land on T(8k) when the comparators fire. The DC tap
 voltages are not the thresholds. The setting holds for the 40 MS/s frame.
 
+The logic's outputs reach its pins at the times below after the rising edge
+at its clock pin, from the routed and extracted adc_ctrl (flow bench, no
+derate, 12 fF a pin). The slow view (ss_n40C_1v60) lies below ss_cold's
+1.71 V and the fast view (ff_n40C_1v95) is at -40 C. The 21 DAC enable
+registers are clocked from the clock pin's net, ahead of the clock tree that
+serves the other registers, because every enable is due 1.3 ns after the
+edge at the slow corner. The co-simulation view of the logic
+(``design/adc_logic.sp``) takes these delays class by class.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Outputs, 50 % arrival (ns)
+     - tt_025C_1v80
+     - ss_n40C_1v60
+     - ff_n40C_1v95
+   * - DAC enables (hi, lo, dum)
+     - 0.52 to 0.56
+     - 1.11 to 1.18
+     - 0.34 to 0.36
+   * - flash_en, sar_en
+     - 0.84 to 0.86
+     - 1.71 to 1.74
+     - 0.56 to 0.57
+   * - track, late
+     - 0.79 to 0.91
+     - 1.61 to 1.87
+     - 0.53 to 0.61
+   * - dout, dvalid, raw
+     - 0.83 to 0.92
+     - 1.70 to 1.87
+     - 0.56 to 0.62
+
 4 Trim
 ======
 
@@ -139,8 +173,8 @@ is garbled, and the procedure raises an error and returns no code.
 The procedure drives any target through one interface
 (``trim.TrimTarget``): ``step_codes`` returns the readout of each comparator,
 and ``threshold_error_mv`` returns each measured threshold less its target at
-given codes. The transistor fixture (``benches/fixture.py``) serves it now.
-The real-number model will serve it too.
+given codes. The transistor fixture (``benches/fixture.py``) and the
+real-number model (``benches/model.py``) both serve it.
 
 5 Transistor fixture
 ====================
@@ -161,12 +195,15 @@ the charge that it carries in the whole circuit.
 
 Frame f starts with c0 at 17.5 ns + 25 ns f, after the logic's reset. Trim
 codes and input levels change 1 ns into c0. The raw pins show frame f's
-decisions from the c0 edge of frame f + 1 and are read 2.5 ns after it.
+decisions from the c0 edge of frame f + 1, up to about 2.5 ns after it at
+ss_cold with the routed logic's delays, and are read 3.5 ns after it.
 
 A threshold search is a bisection of seven steps, one frame a step, over
-plus and minus 64 mV around the target. From 2 ns to 3 ns into c0 a bench
-integrator moves the input by the next step size, down where the raw pin
-shows a one for the frame before, so the search needs no new transient. The
+plus and minus 64 mV around the target. From 2.8 ns to 3.8 ns into c0 a
+bench integrator moves the input by the next step size, down where the raw
+pin shows a one for the frame before, so the search needs no new transient.
+Searches of one comparator at several codes run one after another in one
+transient, each with its own integrator. The
 result is known to 0.5 mV. Comparators 1 to 4 and the SAR comparator are
 swept in the first pass and 5 to 7 in the second, one frame a code. Each pass
 is one transient that starts with a frame that brings every tap to its steady

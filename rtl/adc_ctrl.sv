@@ -19,8 +19,7 @@ module adc_ctrl (
     output logic [7:0] raw
 );
 
-    // Group 9..7 enables of the first test, and code 32 for trim mode
-    localparam logic [2:0] TEST1_HI    = 3'b001;
+    // Code 32 for trim mode
     localparam logic [9:0] MIDSCALE_HI = 10'b00_0000_1111;
 
     logic [1:0] reset_sync;
@@ -30,6 +29,7 @@ module adc_ctrl (
     logic [6:0] therm;
     logic       b2, b1;
     logic       trim_frame;
+    logic       sar_c2, sar_c3;
 
     function automatic logic [2:0] ones(input logic [6:0] bits);
         integer i;
@@ -61,18 +61,24 @@ module adc_ctrl (
     assign in_c4 = (cycle >= 3'd4);
 
     // ------------------------------------------------------------ phase outputs
+    // track is kept inverted in a register that resets low, because the kit's
+    // set flip-flop rises about 0.5 ns later than a reset one and an inverter.
+    logic track_n;
+
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            track    <= 1'b1;
+            track_n  <= 1'b0;
             flash_en <= 1'b0;
             sar_en   <= 1'b0;
             dvalid   <= 1'b0;
         end else begin
-            track    <= in_c4;
+            track_n  <= ~in_c4;
             flash_en <= in_c0;
             sar_en   <= in_c1 | in_c2 | in_c3;
             dvalid   <= in_c4;
         end
+
+    assign track = ~track_n;
 
     always_ff @(negedge clk or negedge reset_n)
         if (!reset_n) late <= 1'b0;
@@ -82,6 +88,17 @@ module adc_ctrl (
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)   trim_frame <= 1'b0;
         else if (in_c1) trim_frame <= trim_en;
+
+    // c2 and c3 of a conversion frame, registered so that the SAR decision
+    // meets no decoding on its way in
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            sar_c2 <= 1'b0;
+            sar_c3 <= 1'b0;
+        end else begin
+            sar_c2 <= in_c1 & ~trim_en;
+            sar_c3 <= sar_c2;
+        end
 
     // ------------------------------------------------------------ decisions
     always_ff @(posedge clk or negedge reset_n)
@@ -98,38 +115,62 @@ module adc_ctrl (
 
     // ------------------------------------------------------------ DAC enables
     // Trim mode holds code 32 from c2 to c4, so the later tests leave it alone.
+    // The enables are rebuilt every cycle from the frame state, so no enable
+    // register feeds itself and each one drives its pin alone.
+    logic [9:0] hi_next, lo_next;
+    logic       in_c23;
+    logic [6:0] held_hi, held_lo;
+
+    // The decisions arrive 0.7 ns before the edge at the slow corner, so each
+    // enters one gate last, as a term that the others leave alone because
+    // they are low while it is taken. The kept nets stop synthesis from
+    // folding a decision deeper, where it took two or three gates.
+    (* keep *) logic       take_qf;
+    (* keep *) logic [9:0] hi_rest, lo_rest;
+
+    assign in_c23  = in_c2 | in_c3;
+    assign take_qf = in_c1 & ~trim_en;
+
+    always_comb begin
+        held_hi = trim_frame ? MIDSCALE_HI[6:0] : therm;
+        held_lo = trim_frame ? ~MIDSCALE_HI[6:0] : ~therm;
+
+        hi_rest[6:0] = ({7{in_c1 & trim_en}} & MIDSCALE_HI[6:0]) | ({7{in_c23}} & held_hi);
+        lo_rest[6:0] = ({7{in_c1 & trim_en}} & ~MIDSCALE_HI[6:0]) | ({7{in_c23}} & held_lo);
+
+        // Groups 9..7: the first test sets group 7 alone, then each SAR
+        // decision fixes one group and tries the next
+        hi_rest[7] = take_qf | (in_c3 & ~trim_frame & b2);
+        lo_rest[7] = (in_c1 & trim_en) | (in_c23 & trim_frame) | (in_c3 & ~trim_frame & ~b2);
+        hi_rest[8] = sar_c2;
+        lo_rest[8] = in_c1 | (in_c23 & trim_frame);
+        hi_rest[9] = sar_c3;
+        lo_rest[9] = in_c1 | in_c2 | (in_c3 & trim_frame);
+    end
+
+    // lo[8:7] take the inverted decision through an OR-AND-invert of their
+    // complements, so that no inverter stands ahead of the gate.
+    (* keep *) logic [8:7] sar_n, lo_rest_n;
+
+    assign sar_n     = ~{sar_c3, sar_c2};
+    assign lo_rest_n = ~lo_rest[8:7];
+
+    assign hi_next = {hi_rest[9], hi_rest[8] | (sar_c3 & qs), hi_rest[7] | (sar_c2 & qs),
+                      hi_rest[6:0] | ({7{take_qf}} & qf)};
+    assign lo_next = {lo_rest[9], ~(({2{qs}} | sar_n) & lo_rest_n),
+                      lo_rest[6:0] | ({7{take_qf}} & ~qf)};
+
+    // dum takes flash_en, which is high exactly in c1, so that synthesis
+    // keeps it apart from the sar_en register and each pin has its own.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             hi  <= 10'd0;
             lo  <= 10'd0;
             dum <= 1'b0;
-        end else if (in_c1) begin
-            dum <= 1'b1;
-            if (trim_en) begin
-                hi <= MIDSCALE_HI;
-                lo <= ~MIDSCALE_HI;
-            end else begin
-                hi <= {TEST1_HI, qf};
-                lo <= {~TEST1_HI, ~qf};
-            end
-        end else if (in_c2) begin
-            if (!trim_frame) begin
-                hi[7] <= qs;
-                lo[7] <= ~qs;
-                hi[8] <= 1'b1;
-                lo[8] <= 1'b0;
-            end
-        end else if (in_c3) begin
-            if (!trim_frame) begin
-                hi[8] <= qs;
-                lo[8] <= ~qs;
-                hi[9] <= 1'b1;
-                lo[9] <= 1'b0;
-            end
-        end else if (in_c4) begin
-            hi  <= 10'd0;
-            lo  <= 10'd0;
-            dum <= 1'b0;
+        end else begin
+            hi  <= hi_next;
+            lo  <= lo_next;
+            dum <= flash_en | in_c23;
         end
 
     // ------------------------------------------------------------ output register

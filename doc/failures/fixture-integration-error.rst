@@ -119,6 +119,16 @@ setting on the same pass:
    548 CPU-s for the 0.1 ns cap, so no saving. The step is set by the
    switching, as the first cut found for the whole circuit.
 
+4. reltol 1e-3 on a pass that searches only flash comparators (comparators
+   4 to 7 at code 16, nine frames, tt, nominal devices, schematic array,
+   run beside the reference on a loaded machine): 352 CPU-s against 548 CPU-s,
+   but comparator 4's threshold moved from -0.505 mV to +0.503 mV, because
+   one bisection step decided the other way. The flash comparators' margin
+   of the first cut is gone, so that setting is not kept. A first try of
+   this comparison put the looser tolerance after the reference one on the
+   same .option line, where ngspice keeps the first, and ran the reference
+   twice.
+
 That pass costs about 61 CPU-s a frame, so a trim costs about 105
 CPU-minutes, seven times the target; the chip bench's trim and residual of
 sample 1 at tt took 133 CPU-minutes in the CI run of commit 69436c1. The levers left are the fixture's
