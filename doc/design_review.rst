@@ -43,7 +43,9 @@ The table lists each finding with its severity, its fix and its coverage.
      - Four fixture inputs, one per pair of comparators that share taps
        (k and 8 - k, comparator 4 with the SAR comparator), each with its own
        samplers, in two passes.
-     - ``benches/fixture.py``; chip and record benches at every corner
+     - ``benches/fixture.py``; chip and record benches at every corner; the
+       agree bench at tt, which sets T(24), T(32) and T(40) of the whole
+       circuit against the model built from the fixture's thresholds
    * - R3
      - moderate
      - At a 2 mV step a 5-bit trim reaches only -32/+30 mV from code 16, so
@@ -131,11 +133,16 @@ its status.
        the cycle, so 1 ns of routing from that pin loses the bit, while a
        flow given only a 5 ns clock and a derate still passes. d_cosim runs
        zero-delay logic, and the gate view runs at typical only.
-     - The flow script, when it is built, constrains every analog-facing pin
-       with input and output delays from the cycle budget (half-cycle enables
-       included), and the d_cosim bridge delays are then taken from the
-       routed netlist's timing at each corner.
-     - Not built yet (flow), listed in ``signoff/pending``
+     - The flow script constrains every analog-facing pin with input and
+       output delays from the cycle budget, the half-cycle enables and late
+       included (``flow/adc_ctrl.sdc``). The routed logic first missed the
+       DAC enables' 1.3 ns by 0.36 ns at the slow view. The enable registers
+       now hang on the clock pin's net ahead of the clock tree, and the
+       decisions reach their registers through one gate (note "DAC enables
+       late at the slow corner"). The d_cosim bridge delays are taken class
+       by class from the routed netlist at each corner.
+     - flow rows (flow_setup, flow_hold, flow_route, flow_period,
+       flow_derate); the whole-circuit rows run on the routed delays
    * - S2
      - moderate
      - Ripple at 25 MHz has an edge every 20 ns, four clock cycles, so every
@@ -316,8 +323,8 @@ are listed below.
        and the model fault had no row to aim at.
      - trim_ripple holds vdd 25 mV above and below its value. The
        model_ramp row comes with the model.
-     - trim_ripple rows; model_ramp is listed in the pending list until the
-       model is built
+     - trim_ripple rows; model_ramp row at tt, the target of the planted SAR
+       latch fault
    * - G5
      - serious
      - A lumped wire capacitance on phi_se shows no skew between the eight
