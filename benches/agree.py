@@ -12,9 +12,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from deck import expand, frame_pwl, signoff_setting  # noqa: E402
-from fixture import (EDGE_NS, FRAME_NS, LEVEL_NS, READ_NS, SEARCH_SPAN_MV, SEARCH_STEPS,  # noqa: E402
-                     SETTLE_READ_NS, WINDOW_NS, WINDOW_WIDTH_NS, Fixture, FixtureError, frame_start_ns)
+from deck import expand  # noqa: E402
+from fixture import (READ_NS, SEARCH_SPAN_MV, SEARCH_STEPS, SETTLE_READ_NS, Fixture, FixtureError,  # noqa: E402
+                     frame_start_ns, search_integrator)
 from measures import BadRecord, worst_magnitude  # noqa: E402
 from model import Frame, ModelError  # noqa: E402
 from model_blocks import BlockError  # noqa: E402
@@ -54,20 +54,8 @@ def circuit_deck(header, netlist, vdd, transitions=TRANSITIONS):
     offsets = []
     for number, code in enumerate(transitions):
         start_frame = 1 + number * count
-        steps = ["0 0"]
-        for step in range(1, count):
-            size = SEARCH_SPAN_MV / 4 / 2 ** (step - 1) / 1000
-            start = frame_start_ns(start_frame + step) + WINDOW_NS
-            steps += [f"{start:.3f}n 0", f"{start + EDGE_NS:.3f}n {size:.9f}",
-                      f"{start + WINDOW_WIDTH_NS:.3f}n {size:.9f}",
-                      f"{start + WINDOW_WIDTH_NS + EDGE_NS:.3f}n 0"]
         gate = [1.0 if start_frame <= frame < start_frame + count else 0.0 for frame in range(frames)]
-        lines += [f"Vstep_{number} step_{number} 0 pwl(" + " ".join(steps) + ")",
-                  f"Vgate_{number} gate_{number} 0 " + frame_pwl(gate, frame_start_ns, LEVEL_NS, 1.0, EDGE_NS),
-                  "* 1 nF integrates the step size, in amperes, over the 1 ns window",
-                  f"Csearch_{number} search_{number} 0 1n",
-                  f"Rsearch_{number} search_{number} 0 1e12",
-                  f"Bsearch_{number} 0 search_{number} I = v(step_{number}) * (v(code) > {code - 0.5} ? -1 : 1)"]
+        lines += search_integrator(number, start_frame, count, gate, f"v(code) > {code - 0.5}")
         offsets.append(f"v(gate_{number}) * (v(search_{number}) + {ideal_transition_v(code):.6f})")
     level = " + ".join(offsets)
     lines += ["", "* inputs, 50 ohm a side in the harness",

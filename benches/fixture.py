@@ -78,6 +78,26 @@ def _raw(index):
     return f"raw{index}"
 
 
+def search_integrator(node, start_frame, count, gate, one):
+    """Lines of one bisection node that decides in frames start_frame to
+    start_frame + count - 2. In each frame after those a bench integrator
+    moves the node by the next step, down where the expression one held for
+    the frame before and up where it did not. gate lists 1 or 0 a frame."""
+    steps = ["0 0"]
+    for step in range(1, count):
+        size = SEARCH_SPAN_MV / 4 / 2 ** (step - 1) / 1000
+        start = frame_start_ns(start_frame + step) + WINDOW_NS
+        steps += [f"{start:.3f}n 0", f"{start + EDGE_NS:.3f}n {size:.9f}",
+                  f"{start + WINDOW_WIDTH_NS:.3f}n {size:.9f}",
+                  f"{start + WINDOW_WIDTH_NS + EDGE_NS:.3f}n 0"]
+    return [f"Vstep_{node} step_{node} 0 pwl(" + " ".join(steps) + ")",
+            f"Vgate_{node} gate_{node} 0 " + frame_pwl(gate, frame_start_ns, LEVEL_NS, 1.0, EDGE_NS),
+            "* 1 nF integrates the step size, in amperes, over the 1 ns window",
+            f"Csearch_{node} search_{node} 0 1n",
+            f"Rsearch_{node} search_{node} 0 1e12",
+            f"Bsearch_{node} 0 search_{node} I = v(step_{node}) * ({one} ? -1 : 1)"]
+
+
 class FixtureError(RuntimeError):
     """A fixture run that failed or left a figure unread."""
 
@@ -188,22 +208,9 @@ class Fixture:
         for number in range(repeats if search is not None else 0):
             node = f"{name}{number}" if repeats > 1 else name
             start_frame = first + number * count
-            steps = ["0 0"]
-            for step in range(1, count):
-                size = SEARCH_SPAN_MV / 4 / 2 ** (step - 1) / 1000
-                start = frame_start_ns(start_frame + step) + WINDOW_NS
-                steps += [f"{start:.3f}n 0", f"{start + EDGE_NS:.3f}n {size:.9f}",
-                          f"{start + WINDOW_WIDTH_NS:.3f}n {size:.9f}",
-                          f"{start + WINDOW_WIDTH_NS + EDGE_NS:.3f}n 0"]
             gate = [1.0 if (number == 0 or frame >= start_frame) and frame < start_frame + count else 0.0
                     for frame in range(len(levels_mv))]
-            lines += [f"Vstep_{node} step_{node} 0 pwl(" + " ".join(steps) + ")",
-                      f"Vgate_{node} gate_{node} 0 " + self._frame_pwl(gate, 1.0),
-                      "* 1 nF integrates the step size, in amperes, over the 1 ns window",
-                      f"Csearch_{node} search_{node} 0 1n",
-                      f"Rsearch_{node} search_{node} 0 1e12",
-                      f"Bsearch_{node} 0 search_{node} I = v(step_{node}) * "
-                      f"(v({_raw(search)}) > {self.vdd / 2:.3f} ? -1 : 1)"]
+            lines += search_integrator(node, start_frame, count, gate, f"v({_raw(search)}) > {self.vdd / 2:.3f}")
             offsets.append(f"v(gate_{node}) * v(search_{node})")
         offset = " + ".join(offsets) if offsets else "0"
         lines += [f"Bin_{name}p in_{name}p_source 0 V = 0.6 + (v(base_{name}) + {offset}) / 2",

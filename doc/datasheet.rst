@@ -483,3 +483,90 @@ run of ``signoff run signoff/cdac.toml`` the array alone measured 4.6 %,
 3.9 % and 5.6 % at tt, ss_cold and ff_hot (extracted). The row of the
 specification, with the SAR comparator's input stage on the extracted array,
 is judged in the macro's configuration (section 6).
+
+9 Real-number model
+===================
+
+The model (``model/foreflash_sar_model.sv``) is one SystemVerilog module with
+the macro's pins, its inputs as reals. It runs the project's own adc_ctrl for
+the frame, the trim mode and the raw bits, and models the analog core around
+it. At the rising edge that starts c1 the SAR's DAC plates hold the input
+plus the sampled noise, and flash comparator k holds the input as it was
+at its own sampling instant, which is skewed from the SAR's. Comparator k
+decides in c1 against its threshold at its trim code, with its noise. The
+top-plate difference follows the charge share of every group on both sides
+as hi, lo and dum set the bottom plates, referred to the ADC input through
+the attenuation of array and parasitic. The SAR comparator decides in c2, c3
+and c4 with its offset at its trim code and its noise. A decision whose delay
+at its overdrive, interpolated in log overdrive, is longer than the time to
+the register edge reaches the logic as the comparator's previous output,
+because its SR latch holds while both latch outputs are low.
+
+Every parameter comes from block runs that the chip bench makes at the same
+corner and sample, and is written to a parameter file in that run's folder,
+never shared between benches. The sources are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Parameters
+     - Block run
+   * - threshold of every comparator at every trim code
+     - fixture searches in the trim-mode frame: at codes 16 and 24 without
+       mismatch; at code 16 and at the code picked (code 24 for a
+       comparator picked at 16) on a trimmed sample; piecewise linear in the
+       code
+   * - charge share of every group on both sides, array and top-plate
+     - a 0.3 V step of each group's bottom plates through 50 ohm on the
+       parasitic array as the netlist has it (extracted in CI), with the SAR
+       comparator's input stage on the top plates
+   * - SAR comparator delay against overdrive, time to the register edge
+     - the SAR comparator with its preamplifier, clkgen, the DAC and the
+       kit buffers in the frame, overdrives of 0.1 to 100 mV at the ADC
+       input (``benches/sar_delay.py``)
+   * - comparator and sampled noise
+     - estimates from .noise: each comparator's input pair at its deciding
+       operating point over the band of its decision time, and the charge
+       that the top plates keep when the resets open
+   * - sampling instant of each flash comparator against the SAR's
+     - the held deck (flash minus SAR held input at 0.15 V/ns)
+
+The chip bench runs the trim procedure on the model through the same
+interface as on the fixture, with 16 frames a code, then a ramp of 64
+conversions a code over the whole range (DNL from the code density, so one
+hit is 1/64 LSB) and a coherent record of 4,096 conversions of
+1,877 cycles (18.33 MHz) at -0.5 dBFS for the SNDR. The model_ramp row runs
+the model with the SAR comparator's delay from one block run and ideal
+parameters otherwise, seven inputs a code at least 1/8 LSB from every ideal
+transition. The agree bench compares the model's T(24), T(32) and T(40) at
+trim code 16 with the whole circuit's, both found by bisection, with the
+model's noise and skews set to zero, because a transient has no noise and
+its inputs are static through every sampling edge.
+
+10 Logic
+========
+
+adc_ctrl (``rtl/adc_ctrl.sv``) holds the frame counter, the thermometer and
+SAR registers, the DAC enables, the output register and the trim-mode mux.
+The mode is taken once a frame, at the edge that starts c2, so a change of
+trim_en inside a frame leaves that frame whole in one mode. Each DAC enable
+is rebuilt every cycle from the frame state and the decisions, so that its
+register drives only its pin, and each decision reaches the registers that
+take it through one gate.
+
+A self-checking testbench (``benches/logic_tb.sv``) runs adc_ctrl inside the
+model with ideal parameters in Icarus. It applies the 64 code centres, both
+ends of the range, inputs a quarter LSB either side of each flash threshold
+and 300 seeded random inputs, checks dvalid and the DAC enables in every
+cycle, checks trim mode with the raw bits and the DAC held at code 32, and
+changes trim_en and rst_n in every cycle of a frame in both directions. A
+second testbench fails on any output that is unknown after reset.
+
+The stock OpenROAD flow (``flow/``) takes adc_ctrl through synthesis,
+placement, clock tree and routing on sky130_fd_sc_hd with a 5.0 ns clock and
+a 5 % derate, timed at ss_n40C_1v60 with maximum RC and ff_n40C_1v95 with
+minimum RC. The SDC (``flow/adc_ctrl.sdc``) gives every analog-facing pin
+its delay from the cycle budget with the reason beside it. After the clock
+tree is built, a hook (``flow/cts_post.tcl``) moves the 21 DAC enable
+registers onto the clock pin's net and repairs timing again.
