@@ -15,22 +15,23 @@
 * Liberty views tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95 (no derate,
 * 12 fF a pin). The slow view's 1.60 V lies below ss_cold's 1.71 V, so the
 * slow figures are pessimistic, and the fast view is at -40 C.
-* The DAC enable registers sit on the clock pin's net, and every other
-* register behind the clock tree. d_cosim therefore sends every output after
-* tcq, the DAC enables' latest 50 % arrival less half a ramp, and a buffer a
-* pin adds each later class's difference: phase_delay on flash_en and
-* sar_en, track and late on each edge, and code_delay on dout, dvalid and
-* raw. The ramp is the slowest 20-80 % slew of the analog-facing pins
+* The registers of the DAC enables, flash_en and sar_en sit on the clock
+* pin's net, and every other register behind the clock tree. d_cosim
+* therefore sends every output after tcq, the DAC enables' latest 50 %
+* arrival less half a ramp, and a buffer a pin adds each later class's
+* difference: phase_delay on flash_en and sar_en (the least step, as they
+* come no later than the DAC enables), track and late on each edge, and
+* code_delay on dout, dvalid and raw. The ramp is the slowest 20-80 % slew of the analog-facing pins
 * stretched to 0-100 %.
 *                      slow            typical          fast
-.param tcq         = {vdd < 1.755 ? 935e-12 : (vdd < 1.845 ? 437e-12 : 273e-12)}
-.param phase_delay = {vdd < 1.755 ? 564e-12 : (vdd < 1.845 ? 299e-12 : 206e-12)}
-.param track_rise  = {vdd < 1.755 ? 694e-12 : (vdd < 1.845 ? 351e-12 : 246e-12)}
-.param track_fall  = {vdd < 1.755 ? 488e-12 : (vdd < 1.845 ? 273e-12 : 186e-12)}
-.param late_rise   = {vdd < 1.755 ? 598e-12 : (vdd < 1.845 ? 303e-12 : 214e-12)}
-.param late_fall   = {vdd < 1.755 ? 434e-12 : (vdd < 1.845 ? 230e-12 : 164e-12)}
-.param code_delay  = {vdd < 1.755 ? 696e-12 : (vdd < 1.845 ? 357e-12 : 256e-12)}
-.param tramp       = {vdd < 1.755 ? 484e-12 : (vdd < 1.845 ? 245e-12 : 182e-12)}
+.param tcq         = {vdd < 1.755 ? 951e-12 : (vdd < 1.845 ? 446e-12 : 280e-12)}
+.param phase_delay = {vdd < 1.755 ?   1e-12 : (vdd < 1.845 ?   1e-12 :   1e-12)}
+.param track_rise  = {vdd < 1.755 ? 694e-12 : (vdd < 1.845 ? 352e-12 : 247e-12)}
+.param track_fall  = {vdd < 1.755 ? 489e-12 : (vdd < 1.845 ? 273e-12 : 187e-12)}
+.param late_rise   = {vdd < 1.755 ? 587e-12 : (vdd < 1.845 ? 301e-12 : 212e-12)}
+.param late_fall   = {vdd < 1.755 ? 423e-12 : (vdd < 1.845 ? 227e-12 : 163e-12)}
+.param code_delay  = {vdd < 1.755 ? 686e-12 : (vdd < 1.845 ? 352e-12 : 253e-12)}
+.param tramp       = {vdd < 1.755 ? 493e-12 : (vdd < 1.845 ? 245e-12 : 182e-12)}
 
 * ------------------------------------------------------------ input bridges
 * One threshold and no band, because an edge through an unknown state is

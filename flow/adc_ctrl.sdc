@@ -50,10 +50,13 @@ set_output_delay -clock clk -clock_fall -max 1.2 $dac
 set_output_delay -clock clk -min 0.0 -add_delay $dac
 
 # ------------------------------------------------------------------ fire enables
-# flash_en and sar_en gate the fire clocks with the received clock, which
-# falls about 0.25 ns ahead of this pin's clock at the slow corner. With the
-# kit buf_2 (0.25 ns) they must settle 0.5 ns before the falling edge.
-set_output_delay -clock clk -clock_fall -max 0.5 $fires
+# flash_en and sar_en gate the fire clocks. flash_en also opens tapc, which
+# joins the flash bottom plates to their taps, and the taps need the rest of
+# the half cycle to settle before the flash fires. Arriving 1.74 ns after
+# the edge at the slow view, flash_en left the held bench reading up to
+# 5.1 mV at ss_cold (note "Routed logic delays taken as one clock-to-Q").
+# Both are therefore due with the DAC enables.
+set_output_delay -clock clk -clock_fall -max 1.2 $fires
 set_output_delay -clock clk -min 0.0 -add_delay $fires
 
 # ------------------------------------------------------------------ phase outputs

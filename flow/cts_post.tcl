@@ -1,10 +1,11 @@
 # ==============================================================================
 # cts_post.tcl    DAC enable registers clocked from the clk pin
 # ==============================================================================
-# Every DAC enable is due 1.3 ns after the edge at the clk pin. At the slow
-# corner a clkbuf_16 takes 0.3 ns of that and a reset flip-flop about 1.0 ns,
-# so the 21 enable registers leave the tree and hang on the pin net. The
-# other registers keep the tree, which clocks them about 0.7 ns later.
+# Every DAC enable, and flash_en and sar_en, is due 1.3 ns after the edge at
+# the clk pin. At the slow corner a clkbuf_16 takes 0.3 ns of that and a
+# reset flip-flop about 1.0 ns, so those 23 registers leave the tree and hang
+# on the pin net. The other registers keep the tree, which clocks them about
+# 0.7 ns later.
 
 set block  [ord::get_db_block]
 set pin    [[$block findBTerm clk] getNet]
@@ -12,7 +13,7 @@ set moved  {}
 
 # ------------------------------------------------------------------ enable registers
 foreach bterm [$block getBTerms] {
-    if {![regexp {^(hi|lo)\[\d+\]$|^dum$} [$bterm getName]]} {
+    if {![regexp {^(hi|lo)\[\d+\]$|^dum$|^flash_en$|^sar_en$} [$bterm getName]]} {
         continue
     }
     set drivers {}
@@ -27,9 +28,9 @@ foreach bterm [$block getBTerms] {
     lappend moved [lindex $drivers 0]
 }
 
-# A merged or buffered enable would leave a count other than 21
-if {[llength $moved] != 21} {
-    error "found [llength $moved] DAC enable registers, not 21"
+# A merged or buffered enable would leave a count other than 23
+if {[llength $moved] != 23} {
+    error "found [llength $moved] enable registers, not 23"
 }
 
 # ------------------------------------------------------------------ move
@@ -38,7 +39,7 @@ foreach register $moved {
     $clock disconnect
     $clock connect $pin
 }
-puts "cts_post: [llength $moved] DAC enable registers clocked from the clk pin"
+puts "cts_post: [llength $moved] enable registers clocked from the clk pin"
 
 # ------------------------------------------------------------------ repair
 estimate_parasitics -placement

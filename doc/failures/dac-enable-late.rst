@@ -77,6 +77,9 @@ The changes are listed in the order they were made.
 +-----+------------------------------------------------------------------------+
 | A6  | lo[8:7] as an OR-AND-invert of complements, with no inverter on qs     |
 +-----+------------------------------------------------------------------------+
+| A8  | flash_en and sar_en registers moved onto the clk pin net as well, and  |
+|     | held to the DAC enables' 1.3 ns in the SDC                             |
++-----+------------------------------------------------------------------------+
 
 Their slack in nanoseconds and their route violations are listed below. The
 four right-hand columns give the worst setup slack of each path group at the
@@ -100,6 +103,11 @@ slow view.
 +-----+--------+--------+-------+-------+-------+---------+--------+--------+--------+
 | A6  | 0.064  | 0.539  | 0.295 | 0.118 | 0     | 0.064   | 0.136  | 0.151  | 0.076  |
 +-----+--------+--------+-------+-------+-------+---------+--------+--------+--------+
+| A8  | 0.042  | n/a    | n/a   | n/a   | 0     | n/a     | n/a    | n/a    | n/a    |
++-----+--------+--------+-------+-------+-------+---------+--------+--------+--------+
+
+A8 was read from the flow bench's figures alone (worst setup 0.042 ns and
+worst hold 0.127 ns over both views), not split by view and path group.
 
 3.2 Clock tree
 --------------
@@ -154,11 +162,14 @@ the worst qs path, to hi[7], arrives at 4.77 ns against 4.92 ns required.
 3.5 Result
 ----------
 
-In run A6 setup, hold and routing are clean at both views, with the worst
-setup slack of 0.064 ns on the enable pins at the slow view. The fire
-enables and track now leave 0.14 ns, and the code outputs 0.53 ns. The
-co-simulation view was updated from this run. Its single output delay is
-set by the fire enables, so it presents the DAC enables up to 0.56 ns later
-than the routed logic at the slow view. Note that the slow view is at
-1.60 V, the kit's nearest below the 1.71 V of ss_cold. No whole-circuit
-bench was run with the new delays.
+In run A6 setup, hold and routing were clean at both views, with the worst
+setup slack of 0.064 ns on the enable pins at the slow view. flash_en then
+arrived 1.74 ns after the edge at the slow view. That met its SDC line but
+left the taps too little time to settle after tapc opened, and the held
+bench read 5.12 mV at ss_cold (note "Routed logic delays taken as one
+clock-to-Q"). In run A8 the flash_en and sar_en registers hang on the pin
+net too, and the SDC holds them to the DAC enables' 1.3 ns. The flow bench
+then read a worst setup slack of 0.042 ns, a worst hold slack of 0.127 ns
+and no route violation. The co-simulation view takes each output class's
+delay from that run. Note that the slow view is at 1.60 V, the kit's nearest
+below the 1.71 V of ss_cold.
