@@ -62,7 +62,7 @@ def logic_delay_ns(vdd, name="tcq", logic=ROOT / "design" / "adc_logic.sp"):
     """A delay of the d_cosim view at the corner: tcq, or one of the later
     classes that it adds to tcq (phase_delay, track_rise, track_fall,
     late_rise, late_fall, code_delay)."""
-    found = re.search(rf"^\.param\s+{name}\s*=\s*\{{vdd < (\S+) \? (\S+) : \(vdd < (\S+) \? (\S+) :\s*(\S+)\)\}}",
+    found = re.search(rf"^\.param\s+{name}\s*=\s*\{{vdd\s*<\s*(\S+)\s*\?\s*(\S+)\s*:\s*\(vdd\s*<\s*(\S+)\s*\?\s*(\S+)\s*:\s*(\S+)\)\}}",
                       Path(logic).read_text(), re.MULTILINE)
     if not found:
         raise BenchError(f"no {name} parameter in {logic}")
