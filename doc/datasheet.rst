@@ -121,11 +121,14 @@ voltages are not the thresholds. The setting holds for the 40 MS/s frame.
 The logic's outputs reach its pins at the times below after the rising edge
 at its clock pin, from the routed and extracted adc_ctrl (flow bench, no
 derate, 12 fF a pin). The slow view (ss_n40C_1v60) lies below ss_cold's
-1.71 V and the fast view (ff_n40C_1v95) is at -40 C. The 21 DAC enable
-registers are clocked from the clock pin's net, ahead of the clock tree that
-serves the other registers, because every enable is due 1.3 ns after the
-edge at the slow corner. The co-simulation view of the logic
-(``design/adc_logic.sp``) takes these delays class by class.
+1.71 V and the fast view (ff_n40C_1v95) is at -40 C. The registers of the
+21 DAC enables, flash_en and sar_en are clocked from the clock pin's net,
+ahead of the clock tree that serves the other registers, because each of
+them is due 1.3 ns after the edge at the slow corner. flash_en also opens
+tapc, and the taps need the rest of the half cycle to settle. The
+co-simulation view of the logic (``design/adc_logic.sp``) takes these delays
+class by class. The figures come from the flow bench in the CI run of commit
+5f85c26.
 
 .. list-table::
    :header-rows: 1
@@ -136,20 +139,20 @@ edge at the slow corner. The co-simulation view of the logic
      - ss_n40C_1v60
      - ff_n40C_1v95
    * - DAC enables (hi, lo, dum)
-     - 0.52 to 0.56
-     - 1.11 to 1.18
-     - 0.34 to 0.36
+     - 0.53 to 0.57
+     - 1.13 to 1.20
+     - 0.35 to 0.37
    * - flash_en, sar_en
-     - 0.84 to 0.86
-     - 1.71 to 1.74
-     - 0.56 to 0.57
+     - 0.54 to 0.57
+     - 1.16 to 1.19
+     - 0.36 to 0.37
    * - track, late
-     - 0.79 to 0.91
-     - 1.61 to 1.87
-     - 0.53 to 0.61
+     - 0.80 to 0.92
+     - 1.62 to 1.89
+     - 0.53 to 0.62
    * - dout, dvalid, raw
-     - 0.83 to 0.92
-     - 1.70 to 1.87
+     - 0.84 to 0.92
+     - 1.71 to 1.88
      - 0.56 to 0.62
 
 4 Trim
@@ -175,6 +178,80 @@ The procedure drives any target through one interface
 and ``threshold_error_mv`` returns each measured threshold less its target at
 given codes. The transistor fixture (``benches/fixture.py``) and the
 real-number model (``benches/model.py``) both serve it.
+
+The offsets before and after trim of mismatch sample 1 at tt are listed
+below, from the chip bench in the CI run of commit 5f85c26 (transistor
+fixture, schematic with the extracted array). The last column gives the code
+that the same procedure picked on the model built from that run's block
+runs, which sees each threshold only through the fixture's two searches and
+the model's comparator noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 14 18 18 18
+
+   * - Comparator
+     - Offset at code 16 (mV)
+     - Code picked
+     - Residual (mV)
+     - Step (mV a code)
+     - Code on the model
+   * - 1
+     - -4.50
+     - 17
+     - -1.50
+     - 3.00
+     - 17
+   * - 2
+     - -13.50
+     - 20
+     - -0.50
+     - 3.25
+     - 20
+   * - 3
+     - 4.50
+     - 14
+     - -1.50
+     - 3.00
+     - 14
+   * - 4
+     - 13.50
+     - 11
+     - -2.50
+     - 3.20
+     - 12
+   * - 5
+     - 9.50
+     - 12
+     - -2.50
+     - 3.00
+     - 13
+   * - 6
+     - 16.50
+     - 11
+     - 0.50
+     - 3.20
+     - 11
+   * - 7
+     - 12.50
+     - 11
+     - -2.50
+     - 3.00
+     - 12
+   * - SAR
+     - -2.50
+     - 16
+     - -2.50
+     - 3.12
+     - 17
+
+.. image:: trim_sweep.png
+   :alt: Fixture trim sweep of flash comparator 4
+
+The plot above shows the raw bit that the fixture read at every code for
+flash comparator 4 of that sample, at its threshold input, with the threshold
+errors found at code 16 and at the code picked. It is made by
+``benches/plot_trim.py`` from the run's sweep log.
 
 5 Transistor fixture
 ====================
@@ -210,8 +287,8 @@ is one transient that starts with a frame that brings every tap to its steady
 charge, searches every threshold it can at code 16 and then sweeps.
 Comparator 4 and the SAR comparator share an input and a threshold, so they
 are swept together but searched in different passes. The search at the
-chosen codes takes two more transients, except for comparators whose chosen
-code is 16. The code-16 thresholds are printed before any code is picked, so
+chosen codes takes two more transients, in which a comparator picked at
+code 16 is searched at code 24 instead, so that its step is measured too. The code-16 thresholds are printed before any code is picked, so
 a refused readout still reports the offsets before trim.
 
 The fixture runs at reltol 1e-4, which roughly doubles its CPU time. At the
@@ -219,109 +296,221 @@ default 1e-3 with either integration method, and at 3e-4 with the
 trapezoidal rule, the SAR comparator's thresholds moved by 0.5 to 2.5 mV
 against it.
 
-6 Performance
-=============
+6 Electrical characteristics
+============================
 
-The figures below come from the CI run of commit 69436c1 (every bench at
-tt, ss_cold and ff_hot, without mismatch unless a row names a sample), on
-the schematic with the DAC array extracted from its layout, unless a row
-names another run. Rows marked long_trims come from ``make long_trims``
-runs of the same design, which CI cannot afford. The model is not built
-yet.
+The figures below come from the CI run of commit 5f85c26 (``.ci/run`` in a
+clean clone, every bench at tt, ss_cold and ff_hot as its row asks, without
+mismatch unless a row names a sample). Transistor figures are from the
+schematic with the DAC array extracted from its drawn layout and the logic's
+delays from its routed netlist. Model figures come from the real-number model
+with parameters from block runs in the same bench run (section 9). A dash
+means that CI does not run the bench at that corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 18 26 22
+   :widths: 34 11 11 11 10 23
 
    * - Figure
-     - Value
-     - Bench, corners
+     - tt
+     - ss_cold
+     - ff_hot
      - Limit
+     - Bench, source
    * - Wrong codes at the 64 code centres, trim codes 16
-     - 0, 0, 0
-     - staircase, tt, ss_cold, ff_hot
      - 0
+     - 0
+     - 0
+     - 0
+     - staircase, transistors
    * - Wrong codes, four conversions
      - 0
-     - frame, tt
+     - \-
+     - \-
      - 0
+     - frame, transistors
    * - Worst code error, 24 conversions of 18.33 MHz at -0.5 dBFS after trim
-     - 1 at tt; 0 at ss_cold and 1 at ff_hot (long_trims)
-     - record, tt, ss_cold, ff_hot
+     - 1
+     - \-
+     - \-
      - 1 code
-   * - Aperture delay, clock pin to the effective sampling instant
-     - 124 ps at tt, 100 ps at ss_cold and 118 ps at ff_hot (long_trims)
-     - record, tt, ss_cold, ff_hot
+     - record, transistors
+   * - Aperture delay, clock pin to the effective sampling instant (ps)
+     - 127
+     - \-
+     - \-
      -
+     - record, transistors
    * - Code span at the code-32 centre under 50 mV of 25 MHz supply ripple
-     - 0, 0, 0
-     - ripple, tt, ss_cold, ff_hot
+     - 0
+     - 0
+     - 0
      - 1 code
-   * - Power at 40 MS/s, ladder and logic included
-     - 1.19 mW (vdd 0.85, vref 0.35)
-     - power, tt
-     - 1.6 mW
-   * - Residual threshold error after trim, worst comparator
-     - 2.50 mV at sample 1, tt; 2.50 and 1.50 mV at ss_cold, 2.50 and 2.50 mV at ff_hot, samples 1 and 2 (long_trims)
-     - chip, samples 1 and 2
-     - 9 mV
-   * - Offset before trim, worst comparator
-     - 16.5 mV at sample 1, tt; 20.5 and 12.5 mV at ss_cold, 16.5 and 15.5 mV at ff_hot (long_trims)
-     - chip, samples 1 and 2
+     - ripple, transistors
+   * - Power at 40 MS/s, ladder and logic included (mW)
+     - 1.245
+     - \-
+     - \-
+     - 1.6
+     - power, transistors (logic as kit cells)
+   * - Residual threshold error after trim, worst comparator, sample 1 (mV)
+     - 2.50
+     - \-
+     - \-
+     - 9
+     - chip, transistors
+   * - Offset before trim, worst comparator, sample 1 (mV)
+     - 16.50
+     - \-
+     - \-
      -
-   * - Trim step of every comparator, from its code-16 and residual searches
-     - 3.00 to 3.25 mV at tt; 2.00 to 3.50 mV at ss_cold, 2.99 to 3.50 mV at ff_hot (long_trims)
-     - chip, samples 1 and 2
-     - 2.7 to 4 mV
-   * - DAC top-plate parasitic with the SAR comparator input
-     - 12.0, 10.8, 13.5 %
-     - parasitic, tt, ss_cold, ff_hot
-     - 20 %
-   * - Flash minus SAR held input at 0.15 V/ns
-     - 1.21, 1.91, 0.51 mV
-     - held, tt, ss_cold, ff_hot
-     - 3 mV
-   * - SAR threshold at c3 and c4 against c2
-     - 0.06, 0.06, 0.06 mV
-     - sar_decisions, tt, ss_cold, ff_hot
-     - 1 mV
-   * - SAR trim step, reach from code 16
-     - 3.06 mV, -49.1 / +45.9 mV at tt; 3.10 mV, -49.6 / +46.6 mV at ss_cold; 3.02 mV, -48.3 / +45.1 mV at ff_hot
-     - sar_decisions, tt, ss_cold, ff_hot
-     - 2.7 to 4 mV, 40 mV
-   * - Trim change for vdd 25 mV up and down, SAR
-     - 0.06, 0.06, 0.06 mV
-     - trim_ripple_sar, tt, ss_cold, ff_hot
-     - 2 mV
-   * - Trim change for vdd 25 mV up and down, flash comparators 1 and 7
-     - 0.38, 0.63, 0.38 mV
-     - trim_ripple_flash, tt, ss_cold, ff_hot
-     - 2 mV
-   * - Trim codes picked, comparators 1 to 7 and SAR, nominal devices
-     - 16, 16, 16, 16, 15, 15, 15 and 15 at tt; 16, 17, 17, 16, 14, 14, 15 and 15 at ss_cold; 16, 15, 15, 15, 16, 16, 16 and 15 at ff_hot
-     - record, tt, ss_cold, ff_hot (fixture trim)
-     -
+     - chip, transistors
+   * - Trim step, every comparator, sample 1 (mV)
+     - 3.00 to 3.25
+     - \-
+     - \-
+     - 2.7 to 4
+     - chip, transistors
+   * - Largest \|DNL\| after trim, sample 1 (LSB)
+     - 0.110
+     - \-
+     - \-
+     - 0.5
+     - chip, model
+   * - Largest \|DNL\| after trim, nominal devices (LSB)
+     - 0.125
+     - 0.078
+     - 0.093
+     - 0.5
+     - chip, model
+   * - Missing codes after trim, sample 1 and nominal devices
+     - 0, 0
+     - 0
+     - 0
+     - 0
+     - chip, model
+   * - SNDR, 18.33 MHz at -0.5 dBFS after trim (dB)
+     - 37.17
+     - 37.19
+     - 37.17
+     - 34
+     - chip, model
+   * - T(24), T(32), T(40), model against whole circuit (LSB)
+     - 0.0001
+     - \-
+     - \-
+     - 0.25
+     - agree, model and transistors
+   * - DAC top-plate parasitic with the SAR comparator input (%)
+     - 12.0
+     - 10.8
+     - 13.5
+     - 20
+     - parasitic, extracted array
+   * - Flash minus SAR held input at 0.15 V/ns (mV)
+     - 1.21
+     - 1.93
+     - 0.51
+     - 3
+     - held, transistors
+   * - SAR threshold at c3 and c4 against c2 (mV)
+     - 0.19
+     - 0.06
+     - 0.06
+     - 1
+     - sar_decisions, transistors
+   * - Trim change for vdd 25 mV up and down, SAR (mV)
+     - 0.06
+     - 0.06
+     - 0.06
+     - 2
+     - trim_ripple_sar, transistors
+   * - Trim change for vdd 25 mV up and down, flash comparators 1 and 7 (mV)
+     - 0.38
+     - 0.63
+     - 0.38
+     - 2
+     - trim_ripple_flash, transistors
+   * - Wrong codes of a slow ramp, SAR delay from one block run
+     - 0
+     - \-
+     - \-
+     - 0
+     - model_ramp, model
 
-Without mismatch the trim codes stay within one step of 16, because the
+The record and the residual are converted and trimmed at tt only in CI,
+because a fixture trim costs about two CPU-hours (section 5). ``make
+long_trims`` converted the record at ss_cold (0) and ff_hot (1) and trimmed
+mismatch samples 1 and 2 at both (residual 2.50 and 1.50 mV at ss_cold,
+2.50 and 2.50 mV at ff_hot, offsets before trim up to 20.5 mV) on commit
+69436c1, before the logic's routed delays were taken into the circuit. Those
+runs have not been repeated on this version.
+
+The agreement is found to the searches' 0.5 mV: the whole circuit's
+transitions come from a bisection of seven steps, and the model's from the
+fixture's thresholds at codes 16 and 24, which are known to the same step.
+The three transitions of the whole circuit lie within 0.5 mV of the
+fixture's code-16 thresholds of comparators 3, 4 and 5, so the fixture's
+four inputs reproduce the taps of the whole circuit.
+
+Without mismatch the trim codes stay within a few steps of 16, because the
 ladder is set for the pull that the flash bottom plates put on the taps
-before each decision (note "Flash thresholds pulled by the
-taps"). A scratch bench that reads every flash comparator's top plates at
-its fire edge found the untrimmed thresholds within 1.6 mV of T(8k) at tt,
-ss_cold and ff_hot (schematic, nominal devices). Sample 1's offsets before
-trim at tt (-4.5, -13.5, 4.5, 13.5, 9.5, 16.5 and 12.5 mV for comparators 1
-to 7, -2.5 mV for the SAR comparator) are therefore mostly its mismatch.
-Over the 35 flash comparators of the five trimmed samples the offsets before
-trim average 3.6 mV with a standard deviation of 9.7 mV, so the reach of
-about 48 mV down and 45 mV up from code 16 (3 mV steps) covers offsets
-4.6 standard deviations above the mean and 5.0 below it, an estimate from
-few samples.
+before each decision (note "Flash thresholds pulled by the taps"). Over the
+35 flash comparators of the five samples trimmed by commit 69436c1 the
+offsets before trim averaged 3.6 mV with a standard deviation of 9.7 mV, so
+the reach of about 48 mV down and 45 mV up from code 16 (3 mV steps) covers
+offsets 4.6 standard deviations above the mean and 5.0 below it, an estimate
+from few samples.
 
-The chip bench takes each comparator's trim step from its code-16 and
-residual searches, each known to 0.5 mV, so a comparator trimmed one code
-from 16 gives its step only to within 1 mV. The 2.00 mV at ss_cold is such
-a reading (comparator 3 of sample 1, code 15). The SAR comparator's step over
-its whole range is 3.02 to 3.10 mV (sar_decisions), and flash comparator 7's
-is 3.1 mV at tt (trim_ripple_flash, codes 0 and 31).
+The chip bench takes each comparator's trim step from its code-16 search and
+a second search, at the code picked or, for a comparator picked at 16, at
+code 24. A comparator trimmed one code from 16 gives its step only to within
+1 mV, because each search is known to 0.5 mV. The SAR comparator's step over
+its whole range is about 3.1 mV (sar_decisions, codes 0, 16 and 31).
+
+6.1 Power by supply
+-------------------
+
+The power bench converts 24 samples at 40 MS/s at tt with the logic as its
+Yosys netlist on the kit's cells, and takes the mean current of each supply
+over whole frames. In the CI run of commit 5f85c26 vdd drew
+0.899 mW (comparators, samplers, clocks, DAC drivers and
+logic) and vref 0.346 mW (the ladder's 169 uA and the DAC's
+charge), 1.245 mW in all (transistors).
+
+6.2 Aperture delay
+------------------
+
+The record bench finds each conversion's effective sampling instant from the
+SAR comparator's held top-plate difference and the input's slope in the
+same run, and reports the median delay from the clock pin's half-supply
+crossing. It read 127 ps at tt in the CI run
+of commit 5f85c26 (transistors). Every flash comparator's sampling instant
+differs from the SAR's by the held bench's difference divided by its
+0.15 V/ns slope, a few picoseconds (section 9).
+
+6.3 Noise
+---------
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise is an estimate from .noise (section 9). At tt the
+estimates are 0.433 mV rms for the SAR comparator,
+0.532 mV rms for a flash comparator with its own
+plates' sampled noise, and 0.103 mV rms for the
+charge that the DAC's top plates keep, all referred to the ADC input. One
+LSB of uniform quantisation noise is 10.8 mV rms, so the noise costs the
+model's SNDR little, and the SNDR of 37.17 dB at tt lies
+close to the 37.4 dB of an ideal 6-bit converter at -0.5 dBFS.
+
+.. image:: dnl_tt.png
+   :alt: DNL of the model after trim at tt
+
+.. image:: spectrum_tt.png
+   :alt: Output spectrum of the model after trim at tt
+
+The two plots above come from the chip bench's nominal run at tt in the CI
+run of commit 5f85c26 (model after trim), made by ``benches/plot_model.py``
+from the run's model records.
 
 7 Floorplan and wire loads
 ==========================
@@ -532,6 +721,60 @@ never shared between benches. The sources are listed below.
    * - sampling instant of each flash comparator against the SAR's
      - the held deck (flash minus SAR held input at 0.15 V/ns)
 
+The model's parameters at each corner without mismatch are summarised below,
+from the parameter files of the chip bench's nominal runs in the CI run of
+commit 5f85c26. Noise figures are estimates from .noise, not transient
+noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Array capacitance a side (fF)
+     - 622
+     - 742
+     - 517
+   * - Top-plate parasitic with the SAR comparator input, worse side (%)
+     - 12.0
+     - 10.8
+     - 13.6
+   * - Comparator offsets at code 16 (mV)
+     - -2.5 to 2.5
+     - -6.5 to 6.5
+     - -2.5 to 1.5
+   * - Trim steps, codes 16 to 24 (mV a code)
+     - 3.12 to 3.25
+     - 3.25 to 3.50
+     - 3.00 to 3.00
+   * - SAR comparator delay at 0.1, 1 and 100 mV (ps)
+     - 723, 700, 606
+     - 1024, 995, 811
+     - 583, 564, 495
+   * - Time from the SAR fire edge to the register edge, less setup (ps)
+     - 2276
+     - 1971
+     - 2342
+   * - SAR comparator noise at the ADC input, rms (mV)
+     - 0.433
+     - 0.304
+     - 0.572
+   * - Flash comparator noise at the ADC input, rms (mV)
+     - 0.532
+     - 0.429
+     - 0.654
+   * - Sampled noise at the ADC input, rms (mV)
+     - 0.103
+     - 0.083
+     - 0.124
+   * - Flash sampling instants against the SAR's (ps)
+     - -8.1 to -1.8
+     - 4.0 to 12.9
+     - -3.4 to 2.9
+
 The chip bench runs the trim procedure on the model through the same
 interface as on the fixture, with 16 frames a code, then a ramp of 64
 conversions a code over the whole range (DNL from the code density, so one
@@ -568,5 +811,13 @@ placement, clock tree and routing on sky130_fd_sc_hd with a 5.0 ns clock and
 a 5 % derate, timed at ss_n40C_1v60 with maximum RC and ff_n40C_1v95 with
 minimum RC. The SDC (``flow/adc_ctrl.sdc``) gives every analog-facing pin
 its delay from the cycle budget with the reason beside it. After the clock
-tree is built, a hook (``flow/cts_post.tcl``) moves the 21 DAC enable
-registers onto the clock pin's net and repairs timing again.
+tree is built, a hook (``flow/cts_post.tcl``) moves the 23 registers of the
+DAC enables, flash_en and sar_en onto the clock pin's net and repairs timing
+again (section 3).
+
+In the CI run of commit 5f85c26 the logic bench made 6639
+checks with 0 failures, and the reset test found
+0 unknown outputs. The flow routed with
+0 violations, and its worst setup and hold
+slacks over both views with the 5 % derate were 0.042
+and 0.127 ns.

@@ -38,58 +38,64 @@ switches of all eight comparators. The bottom-plate switches open about
 
 ## 2 Results
 
-The table below gives each row with the figure of the CI run of commit
-69436c1 (`.ci/run` in a clean clone with an empty HOME, at tt, ss_cold and
-ff_hot) unless the row says otherwise. Figures are from the schematic
-(transistors with junction areas and wire loads from the floorplan sketch)
-with the DAC array extracted from its drawn layout. The model is not built
-yet. Rows not met or not built stand in `signoff/pending` with their
-reasons.
+The table below gives every row of the specification and of the project
+with the figure of the CI run of commit 5f85c26 (`.ci/run` in a clean clone
+with an empty HOME, at tt, ss_cold and ff_hot as each row asks). Transistor
+figures are from the schematic (junction areas, wire loads from the
+floorplan sketch) with the DAC array extracted from its drawn layout and the
+logic's delays from its routed netlist. Model figures come from the
+real-number model with its parameters from block runs in the same bench run.
+Rows not met or not run stand in `signoff/pending` with their reasons.
 
-| Row | Limit | Figure | Bench and corners | Source |
+| Row | Limit | Figure (tt, ss_cold, ff_hot) | Bench | Source |
 |---|---|---|---|---|
-| function_tt, function | 0 wrong codes | 0, 0, 0 | staircase, tt, ss_cold, ff_hot | schematic, extracted array |
-| frame | 0 wrong codes | 0 | frame, tt | schematic, extracted array |
-| record | at most 1 code | 1 at tt after trim (aperture delay 124 ps); ss_cold and ff_hot not run in CI, see below | record, tt | schematic, extracted array |
-| ripple | at most 1 code | 0, 0, 0 | ripple, tt, ss_cold, ff_hot | schematic, extracted array |
-| power | at most 1.6 mW | 1.19 (vdd 0.85, vref 0.35) | power, tt | schematic, logic as kit cells |
-| residual | at most 9 mV | 2.50 at sample 1, tt (offsets before trim up to 16.5 mV, trim steps 3.00 to 3.25 mV); the other 11 samples are not trimmed in CI, see below | chip, sample 1 at tt | schematic, extracted array |
-| dac_parasitic | at most 20 % | 12.0, 10.8, 13.5 % (array alone 4.6, 3.9, 5.6 % in the array's own configuration) | parasitic, tt, ss_cold, ff_hot | extracted array, schematic SAR comparator |
-| held (project) | at most 3 mV | 1.21, 1.91, 0.51 | held, tt, ss_cold, ff_hot | schematic, extracted array |
-| sar_decisions (project) | at most 1 mV | 0.06, 0.06, 0.06 | sar_decisions, tt, ss_cold, ff_hot | schematic, extracted array |
-| trim_ripple_sar (project) | at most 2 mV | 0.06, 0.06, 0.06 | trim_ripple_sar, tt, ss_cold, ff_hot | schematic, extracted array |
-| trim_ripple_flash (project) | at most 2 mV | 0.38, 0.63, 0.38 | trim_ripple_flash, tt, ss_cold, ff_hot | schematic |
-| dnl, missing_codes, sndr, agreement | | not built | chip, agree | model |
-| logic_bench, logic_reset, flow rows | | not built | logic, flow | |
+| function_tt, function | 0 wrong codes | 0, 0, 0 | staircase | transistors |
+| record | at most 1 code | 1 at tt (aperture delay 127 ps); not run at ss_cold and ff_hot in CI | record | transistors |
+| ripple | at most 1 code | 0, 0, 0 | ripple | transistors |
+| power | at most 1.6 mW | 1.245 at tt (vdd 0.899, vref 0.346) | power | transistors, logic as kit cells |
+| residual | at most 9 mV | 2.50 at sample 1, tt (offsets before trim up to 16.5 mV, steps 3.00 to 3.25 mV); the other 11 samples are not trimmed in CI | chip | transistors |
+| dnl | at most 0.5 LSB | 0.110 at sample 1, tt; 0.125, 0.078, 0.093 without mismatch | chip | model |
+| missing_codes | 0 | 0 at sample 1, tt; 0, 0, 0 without mismatch | chip | model |
+| sndr (stretch 36 dB) | at least 34 dB | 37.17, 37.19, 37.17 | chip | model, noise estimated from .noise |
+| agreement | at most 0.25 LSB | 0.0001 at tt (found to 0.5 mV, 0.013 LSB) | agree | model against transistors |
+| dac_parasitic | at most 20 % | 12.0, 10.8, 13.5 | parasitic | extracted array, schematic SAR comparator |
+| logic_bench, logic_reset | 0, 0 | 0 failures in 6639 checks, 0 unknown outputs | logic | model and RTL in Icarus |
+| flow rows | 0 violations, slack at least 0, 5 ns, 5 % | 0 violations, setup 0.042 ns, hold 0.127 ns, 5.0 ns, 5 % | flow | routed and extracted adc_ctrl |
+| frame (project) | 0 wrong codes | 0 at tt | frame | transistors |
+| held (project) | at most 3 mV | 1.21, 1.93, 0.51 | held | transistors |
+| sar_decisions (project) | at most 1 mV | 0.19, 0.06, 0.06 | sar_decisions | transistors |
+| trim_ripple_sar (project) | at most 2 mV | 0.06, 0.06, 0.06 | trim_ripple_sar | transistors |
+| trim_ripple_flash (project) | at most 2 mV | 0.38, 0.63, 0.38 | trim_ripple_flash | transistors |
+| model_ramp (project) | 0 wrong codes | 0 at tt | model_ramp | model, SAR delay from transistors |
 
 A fixture trim costs about two CPU-hours, so CI trims one mismatch sample
 and converts the record at tt only. `make long_trims` runs the rest through
-`signoff sim`. The runs made so far are below (the same design, nominal
-devices for the record, mismatch samples 1 and 2 for the residual); samples
-3 and 4 at ss_cold and ff_hot and samples 2 to 4 at tt have not been
-trimmed.
+`signoff sim`. It converted the record at ss_cold (0) and ff_hot (1) and
+trimmed samples 1 and 2 at both (residual 2.50 and 1.50 mV at ss_cold, 2.50
+and 2.50 mV at ff_hot) on commit 69436c1, before the logic's routed delays
+were taken into the circuit; those runs have not been repeated since.
 
-| Row | Figure | Run |
-|---|---|---|
-| record | 0 at ss_cold, 1 at ff_hot (aperture delay 100 and 118 ps) | record, `make long_trims` |
-| residual | 2.50 and 1.50 at ss_cold samples 1 and 2, 2.50 and 2.50 at ff_hot samples 1 and 2 (offsets before trim up to 20.5 mV) | chip, `make long_trims` |
-
-The planted faults were both caught in that run: the bridge-band fault by
-the frame row (4 wrong codes at tt) and the layout fault (one unit of group
-8 entered as group 7) by LVS of the array's configuration.
+CI plants four faults, each a patch applied to a copy: the input bridges
+given a band (caught by the frame row), one unit of group 8 entered as group
+7 in the layout script (caught by LVS of the array's configuration), the SAR
+latch's cross-coupled PMOS pair entered ten times too long (caught by the
+model_ramp row through the model) and the second SAR bit registered one
+cycle late in adc_ctrl (caught by the logic bench).
 
 The staircase bench's codes at typical are plotted below (staircase bench,
 tt, trim codes 16, CI run of commit 69436c1, schematic with the extracted
-array), made by `benches/plot_record.py` from the run's `staircase.txt`.
+array), made by `benches/plot_record.py` from the run's `staircase.txt`. The
+datasheet (`doc/datasheet.rst`) holds the model's DNL and spectrum, a trim
+sweep and the drawn array.
 
 ![Codes of the staircase bench at typical](doc/staircase_tt.png)
 
 ## 3 Set-up and use
 
 Two commands do all the set-up. Both need the machine's ngspice, Icarus
-Verilog, Yosys, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`,
-and the sign-off tool `signoff`, which this project needs and does not
-contain.
+Verilog, Yosys, Magic, Netgen, KLayout, the OpenROAD flow scripts under
+`$FLOW_HOME` and the SKY130 PDK under `$PDK_ROOT`, and the sign-off tool
+`signoff`, which this project needs and does not contain.
 
 | Command | What it does |
 |---|---|
@@ -117,7 +123,9 @@ The repository keeps one block a file.
 | `design/` | Hand-written SPICE of every block, the wire loads of the floorplan sketch (`wires.sp`, written by `wires.py`), `adc_core`, the two top views `foreflash_sar` (logic through d_cosim) and `foreflash_sar_gates` (logic as kit cells) |
 | `layout/` | The Magic script that draws the DAC array, and the script that plots it |
 | `rtl/` | `adc_ctrl.sv`, its d_cosim wrapper, the Yosys script and the kit-cell netlist writer |
-| `benches/` | ngspice decks and command benches, the comparator fixture and the measurement code |
+| `model/` | The real-number SystemVerilog model of the macro and its Icarus testbench |
+| `flow/` | The settings, SDC and hooks of the stock OpenROAD flow for adc_ctrl |
+| `benches/` | ngspice decks and command benches, the comparator fixture, the model's driver and block runs, the logic's testbenches and the measurement code |
 | `trim/` | The trim procedure for the production tester |
 | `signoff/` | The macro's sign-off configuration, the drawn array's configuration, the locked limits and the pending list |
 | `tests/` | Unit tests, their cases (`tests/cases/`) and the planted faults (`tests/faults/`) |
@@ -125,14 +133,16 @@ The repository keeps one block a file.
 
 ## 5 CI time
 
-The CI run of commit 69436c1 took 100 minutes on eight cores, with two
-record trims of `make long_trims` and crossed-corner runs sharing the
-machine for most of it. The project's CI took 79 minutes for commit 686210b.
-A fixture trim at reltol 1e-4 costs about two CPU-hours (the chip bench's
-trim and residual of sample 1 at tt took 133 CPU-minutes in that run, the
-record bench's trim and record at tt 103), against the target of 15, so CI
-trims one sample at tt and converts the record at tt only. A whole-circuit
-cycle cost 5.2 CPU-seconds on a lightly loaded machine (frame bench at tt,
-126 CPU-seconds for 24 cycles) and 11 under CI load (staircase bench, about
-3,600 CPU-seconds for 320 cycles), against the target of 5. The 30-minute
-aim is out of reach while the residual row is trimmed on transistors.
+The CI run of commit 5f85c26 took 91 minutes on eight cores.
+A fixture trim at reltol 1e-4 costs about two CPU-hours against the target
+of 15 CPU-minutes (four attempts are recorded in the note "Comparator
+thresholds set by the tolerance"), so CI trims one mismatch sample at tt and
+converts the record at tt only. The chip bench's nominal runs search every
+threshold at two codes for the model (about 45 CPU-minutes each), and the
+agree bench searches them once more beside its whole-circuit bisection.
+With those, CI takes more than its 90-minute target. A whole-circuit cycle
+cost 5.2 CPU-seconds on a lightly loaded machine (frame bench at tt,
+126 CPU-seconds for 24 cycles, commit 69436c1) and about 11 under CI load
+(staircase bench, about 3,500 CPU-seconds for 320 cycles), against the
+target of 5. The 30-minute aim is out of reach while the residual row is
+trimmed on transistors.
