@@ -27,9 +27,10 @@ tree, and its pin met the SDC's 0.5 ns before the falling edge (1.74 ns after
 the rising edge at the slow view). But flash_en also opens tapc, which joins
 the flash bottom plates to their taps, and the taps need most of the half
 cycle to settle before the flash fires (note "Flash thresholds pulled by the
-taps"). In the CI run of commit 84258f8 the held bench read 5.12 mV at
-ss_cold (comparator 2, -0.86 to -5.12 mV over the seven), against 1.91 mV
-before, while the staircase still read no wrong code.
+taps"). In a CI run of commit 84258f8, stopped before its end, the held
+bench read 5.12 mV at ss_cold (comparator 2, -0.86 to -5.12 mV over the
+seven), against 1.91 mV before, while the staircase still read no wrong
+code. In the CI run of commit 5f85c26, with the fix below, it read 1.93 mV.
 
 The same late arrival reached the raw and code pins. At the slow view they
 settle up to about 2.5 ns after the clock edge, while the fixture's search

@@ -85,7 +85,7 @@ cycle late in adc_ctrl (caught by the logic bench).
 The staircase bench's codes at typical are plotted below (staircase bench,
 tt, trim codes 16, CI run of commit 69436c1, schematic with the extracted
 array), made by `benches/plot_record.py` from the run's `staircase.txt`. The
-datasheet (`doc/datasheet.rst`) holds the model's DNL and spectrum, a trim
+datasheet holds the model's DNL and spectrum, a trim
 sweep and the drawn array.
 
 ![Codes of the staircase bench at typical](doc/staircase_tt.png)
