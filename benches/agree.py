@@ -4,7 +4,6 @@
 # ==============================================================================
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,7 +16,7 @@ from fixture import (READ_NS, SEARCH_SPAN_MV, SEARCH_STEPS, SETTLE_READ_NS, Fixt
                      frame_start_ns, search_integrator)
 from measures import BadRecord, worst_magnitude  # noqa: E402
 from model import Frame, ModelError  # noqa: E402
-from model_blocks import BlockError  # noqa: E402
+from model_blocks import BlockError, run_deck  # noqa: E402
 from parameters import ParameterError  # noqa: E402
 from sar_delay import DelayError  # noqa: E402
 from trim.procedure import CENTRE_CODE, LSB_MV  # noqa: E402
@@ -126,18 +125,8 @@ def model_transitions(model, transitions=TRANSITIONS, steps=30):
 
 
 def run_circuit(folder, header, netlist, vdd, minutes=60):
-    deck = Path(folder) / "agree_circuit.sp"
-    deck.write_text(circuit_deck(header, netlist, vdd))
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise AgreeError(f"the whole-circuit bisection ran past {minutes} minutes") from None
-    (Path(folder) / "agree_circuit.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation interrupted|Timestep too small",
-                                           result.stdout + result.stderr, re.MULTILINE):
-        raise AgreeError(f"ngspice failed on the whole-circuit bisection (exit {result.returncode})")
-    return circuit_levels(result.stdout)
+    output, _ = run_deck(folder, "agree_circuit", circuit_deck(header, netlist, vdd), minutes)
+    return circuit_levels(output)
 
 
 def main():

@@ -2,7 +2,6 @@
 # parameters.py    Model parameters from the chip bench's block runs
 # ==============================================================================
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from deck import expand  # noqa: E402
 from held import COLUMNS as HELD_COLUMNS, figures as held_figures  # noqa: E402
 from measures import read_table  # noqa: E402
+from model_blocks import run_deck  # noqa: E402
 from trim.procedure import CODES, threshold_target_mv  # noqa: E402
 
 # slope of the held deck's ramp frame, differential
@@ -57,18 +57,7 @@ def flash_skews(figures):
 
 def held_run(folder, header, netlist, minutes=20):
     """The held deck at the bench's corner and sample, and its figures."""
-    folder = Path(folder)
-    text = expand("benches/held.sp")
-    lines = text.splitlines()
+    lines = expand("benches/held.sp").splitlines()
     lines[1:1] = [f".include {header}", f".include {netlist}"]
-    deck = folder / "held_run.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise ParameterError(f"the held run passed {minutes} minutes") from None
-    (folder / "held_run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ParameterError(f"ngspice failed on the held run (exit {result.returncode})")
-    return held_figures(read_table(folder / "held.txt", HELD_COLUMNS))
+    run_deck(folder, "held_run", "\n".join(lines) + "\n", minutes)
+    return held_figures(read_table(Path(folder) / "held.txt", HELD_COLUMNS))
