@@ -130,8 +130,8 @@ def conversions(wave, vdd, count, names, read_delay=23.5e-9):
     wave. A conversion is sampled where phi_se falls and read read_delay
     later, in the cycle where dvalid is high. That is 3.5 ns into the c0
     cycle after the conversion, because the routed logic's code outputs
-    settle up to about 2.5 ns after its clock edge at ss_cold. Its code is None where dvalid
-    is low or an output is not at a logic level there. Conversions that the
+    settle up to about 2.5 ns after its clock edge at ss_cold. Its code is
+    None where dvalid is low or an output is not at a logic level there. Conversions that the
     record ends before are left out, so the list can be shorter than count.
     """
     time = wave["time"]
