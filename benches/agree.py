@@ -15,9 +15,9 @@ from deck import expand  # noqa: E402
 from fixture import (READ_NS, SEARCH_SPAN_MV, SEARCH_STEPS, SETTLE_READ_NS, Fixture, FixtureError,  # noqa: E402
                      frame_start_ns, search_integrator)
 from measures import BadRecord, worst_magnitude  # noqa: E402
-from model import Frame, ModelError  # noqa: E402
+from model import Frame, Model, ModelError, write_parameters  # noqa: E402
 from model_blocks import BlockError, run_deck  # noqa: E402
-from parameters import ParameterError  # noqa: E402
+from parameters import NOMINAL_CODES, ParameterError, model_parameters  # noqa: E402
 from sar_delay import DelayError  # noqa: E402
 from trim.procedure import CENTRE_CODE, LSB_MV  # noqa: E402
 
@@ -130,9 +130,6 @@ def run_circuit(folder, header, netlist, vdd, minutes=60):
 
 
 def main():
-    from chip import NOMINAL_CODES, model_parameters
-    from model import Model, write_parameters
-
     fixture = Fixture.from_environment()
     fixture.parallel = 2
     folder = Path(fixture.workdir)

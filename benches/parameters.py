@@ -2,6 +2,7 @@
 # parameters.py    Model parameters from the chip bench's block runs
 # ==============================================================================
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -10,8 +11,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from deck import expand  # noqa: E402
 from held import COLUMNS as HELD_COLUMNS, figures as held_figures  # noqa: E402
 from measures import read_table  # noqa: E402
+import model_blocks  # noqa: E402
+import sar_delay  # noqa: E402
 from model_blocks import run_deck  # noqa: E402
 from trim.procedure import CODES, threshold_target_mv  # noqa: E402
+
+# A run without mismatch searches every threshold at these codes, and the
+# model carries each line on beyond them.
+NOMINAL_CODES = (16, 24)
 
 # slope of the held deck's ramp frame, differential
 HELD_SLOPE_V_PER_S = 0.15e9
@@ -61,3 +68,60 @@ def held_run(folder, header, netlist, minutes=20):
     lines[1:1] = [f".include {header}", f".include {netlist}"]
     run_deck(folder, "held_run", "\n".join(lines) + "\n", minutes)
     return held_figures(read_table(Path(folder) / "held.txt", HELD_COLUMNS))
+
+
+def model_parameters(fixture, errors, corner, sample, noise=True, skews=True):
+    """Every parameter of the model from block runs at this corner and sample.
+    A bench that compares the model with a noiseless transient of static
+    inputs sets noise and skews False, and those names are written as zero
+    with the reason."""
+    folder, header, netlist = fixture.workdir, fixture.header, fixture.netlist
+    vdd, vref = fixture.vdd, fixture.vref
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    values = {"vdd": vdd, "vref": vref, "temperature_c": temperature, "seed": 1 + sample, "source": []}
+
+    # comparator thresholds from the fixture's searches
+    for index in range(8):
+        for code, threshold in enumerate(threshold_table(index, errors[index])):
+            values[f"threshold_{index}_{code}"] = threshold
+    searched = sorted({code for points in errors.values() for code in points})
+    values["source"].append(f"threshold_*: fixture searches at codes {', '.join(map(str, searched))} "
+                            f"(chip bench, {corner}, sample {sample}), piecewise linear in the code")
+
+    # SAR comparator delay and the time it has
+    found = sar_delay.run(folder, header, netlist, vdd, vref)
+    values["sar_delay_points"] = len(found["table"])
+    for point, (overdrive, delay) in enumerate(found["table"]):
+        values[f"sar_overdrive_{point}"] = overdrive
+        values[f"sar_delay_{point}"] = delay
+    values["sar_budget_s"] = found["budget_s"]
+    values["source"].append(f"sar_delay_*, sar_budget_s: sar_delay block run ({corner}, sample {sample}, "
+                            f"{found['cpu_seconds']:.0f} CPU-s)")
+
+    # DAC shares and parasitic
+    dac, source = model_blocks.dac_shares(folder, header, netlist, vdd, vref)
+    values.update(dac)
+    values["source"].append(source)
+
+    # Noise estimates. Both comparators are given the SAR comparator's
+    # decision time at its largest overdrive, because the flash comparator
+    # has no delay run of its own.
+    if noise:
+        decision_s = found["table"][-1][1]
+        estimates, source = model_blocks.noise_estimates(folder, header, netlist, vdd, vref, dac,
+                                                         decision_s, decision_s)
+        values.update(estimates)
+        values["source"].append(source)
+    else:
+        values.update({"sar_noise_v": 0.0, "flash_noise_v": 0.0, "sampling_noise_v": 0.0})
+        values["source"].append("*_noise_v: zero, because the model is compared with a transient, which has no noise")
+
+    # flash sampling instants from the held deck
+    if skews:
+        for k, skew in flash_skews(held_run(folder, header, netlist)).items():
+            values[f"flash_skew_{k}_s"] = skew
+        values["source"].append(f"flash_skew_*: held deck, difference at 0.15 V/ns ({corner}, sample {sample})")
+    else:
+        values.update({f"flash_skew_{k}_s": 0.0 for k in range(1, 8)})
+        values["source"].append("flash_skew_*: zero, not run, because the inputs are static through every sampling edge")
+    return values
