@@ -17,7 +17,7 @@ from fixture import (READ_NS, SEARCH_SPAN_MV, SEARCH_STEPS, SETTLE_READ_NS, Fixt
 from measures import BadRecord, worst_magnitude  # noqa: E402
 from model import Frame, Model, ModelError, write_parameters  # noqa: E402
 from model_blocks import BlockError, run_deck  # noqa: E402
-from parameters import NOMINAL_CODES, ParameterError, model_parameters  # noqa: E402
+from parameters import ParameterError, model_parameters  # noqa: E402
 from sar_delay import DelayError  # noqa: E402
 from trim.procedure import CENTRE_CODE, LSB_MV  # noqa: E402
 
@@ -135,14 +135,16 @@ def main():
     folder = Path(fixture.workdir)
     corner = os.environ.get("SIGNOFF_CORNER", "")
 
-    # whole circuit beside the fixture's two search passes
+    # whole circuit beside the fixture's two search passes at code 16, the
+    # only code at which this bench converts
     with ThreadPoolExecutor(max_workers=1) as pool:
         circuit_job = pool.submit(run_circuit, folder, fixture.header, fixture.netlist, fixture.vdd)
-        table = fixture.thresholds_at_codes(list(range(8)), NOMINAL_CODES)
+        table = fixture.thresholds_at_codes(list(range(8)), [CENTRE_CODE])
         circuit = circuit_job.result()
 
     # model with the same trim codes, its noise and skews off
-    values = model_parameters(fixture, table, corner, 0, noise=False, skews=False)
+    values = model_parameters(fixture, table, corner, 0, noise=False, skews=False, bench="agree",
+                              only_code=CENTRE_CODE)
     write_parameters(folder / "agree.params", values)
     model = model_transitions(Model(folder / "agree.params", folder / "model"))
 

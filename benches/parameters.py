@@ -70,23 +70,47 @@ def held_run(folder, header, netlist, minutes=20):
     return held_figures(read_table(Path(folder) / "held.txt", HELD_COLUMNS))
 
 
-def model_parameters(fixture, errors, corner, sample, noise=True, skews=True):
+def comparator_thresholds(errors, only_code=None):
+    """threshold_INDEX_CODE of the parameter file (V) from the searched errors
+    {index: {code: mV}}: piecewise linear through the searched codes, or, with
+    only_code, that code's threshold at every code, where every comparator
+    was searched at only_code alone."""
+    values = {}
+    for index in range(8):
+        if only_code is None:
+            table = threshold_table(index, errors[index])
+        elif set(errors[index]) == {only_code} and math.isfinite(errors[index][only_code]):
+            table = [(threshold_target_mv(index) + errors[index][only_code]) / 1000] * len(CODES)
+        else:
+            raise ParameterError(f"comparator {index}: searched at codes {sorted(errors[index])}, "
+                                 f"not at code {only_code} alone")
+        for code, threshold in enumerate(table):
+            values[f"threshold_{index}_{code}"] = threshold
+    return values
+
+
+def model_parameters(fixture, errors, corner, sample, noise=True, skews=True, bench="chip", only_code=None):
     """Every parameter of the model from block runs at this corner and sample.
     A bench that compares the model with a noiseless transient of static
     inputs sets noise and skews False, and those names are written as zero
-    with the reason."""
+    with the reason. A bench whose model converts at one trim code only
+    gives it as only_code, with each comparator searched at that code alone,
+    and every code's threshold is then that one."""
     folder, header, netlist = fixture.workdir, fixture.header, fixture.netlist
     vdd, vref = fixture.vdd, fixture.vref
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
     values = {"vdd": vdd, "vref": vref, "temperature_c": temperature, "seed": 1 + sample, "source": []}
 
     # comparator thresholds from the fixture's searches
-    for index in range(8):
-        for code, threshold in enumerate(threshold_table(index, errors[index])):
-            values[f"threshold_{index}_{code}"] = threshold
+    values.update(comparator_thresholds(errors, only_code))
     searched = sorted({code for points in errors.values() for code in points})
-    values["source"].append(f"threshold_*: fixture searches at codes {', '.join(map(str, searched))} "
-                            f"(chip bench, {corner}, sample {sample}), piecewise linear in the code")
+    if only_code is None:
+        values["source"].append(f"threshold_*: fixture searches at codes {', '.join(map(str, searched))} "
+                                f"({bench} bench, {corner}, sample {sample}), piecewise linear in the code")
+    else:
+        values["source"].append(f"threshold_*: fixture search at code {only_code} ({bench} bench, {corner}, "
+                                f"sample {sample}), the same at every code, because this bench converts "
+                                f"at code {only_code} only")
 
     # SAR comparator delay and the time it has
     found = sar_delay.run(folder, header, netlist, vdd, vref)

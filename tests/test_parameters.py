@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from parameters import ParameterError, flash_skews, threshold_table
+from parameters import ParameterError, comparator_thresholds, flash_skews, threshold_table
 
 
 def test_table_through_two_codes():
@@ -52,3 +52,26 @@ def test_skews_missing_comparator_fails():
     figures = {f"difference_{k}_mv": 1.0 for k in range(1, 7)}
     with pytest.raises(ParameterError):
         flash_skews(figures)
+
+
+def test_thresholds_through_searched_codes():
+    errors = {index: {16: 1.0, 24: -23.0} for index in range(8)}
+    values = comparator_thresholds(errors)
+    assert len(values) == 8 * 32
+    assert values["threshold_3_16"] == pytest.approx(0.001)
+    assert values["threshold_3_24"] == pytest.approx(-0.023)
+
+
+def test_thresholds_of_one_code_hold_at_every_code():
+    errors = {index: {16: 2.0 if index == 5 else -1.0} for index in range(8)}
+    values = comparator_thresholds(errors, only_code=16)
+    assert values["threshold_5_0"] == values["threshold_5_31"] == pytest.approx(0.602)
+    assert values["threshold_0_7"] == pytest.approx(-0.901)
+
+
+@pytest.mark.parametrize("errors", [{16: 1.0, 24: 0.0}, {24: 1.0}, {16: math.nan}, {}])
+def test_thresholds_of_one_code_refuse_other_searches(errors):
+    table = {index: {16: 0.0} for index in range(8)}
+    table[6] = errors
+    with pytest.raises(ParameterError):
+        comparator_thresholds(table, only_code=16)
