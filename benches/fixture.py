@@ -17,13 +17,13 @@ circuit. Comparators 1 to 4 and the SAR comparator are swept in one pass,
 """
 import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from deck import expand, frame_pwl, signoff_setting
+from model_blocks import BlockError, run_deck
 from trim import GarbledReadout, threshold_target_mv
-from trim.procedure import CENTRE_CODE
+from trim.procedure import CENTRE_CODE, CODES
 
 # ------------------------------------------------------------------ timing
 # Rising clock edges cross half supply at 2.5 ns + k x 5 ns. The logic leaves
@@ -116,6 +116,7 @@ class Fixture:
         self.minutes = minutes
         self.options = options
         self.parallel = 1
+        self.sweep_parts = 1
         self.runs = 0
         self.trim_codes = {index: CENTRE_CODE for index in range(8)}
         self.search_centre = True
@@ -132,20 +133,25 @@ class Fixture:
     def step_codes(self, indices, codes):
         """Sweep the codes, one frame a code.
 
-        Each pass's transient first searches the threshold of every comparator
-        it can at code 16, and keeps the result, so a later request for the
-        offsets at code 16 costs no further run.
+        Each pass's codes are split into sweep_parts transients that can run
+        side by side. The first of them starts by searching the threshold of
+        every comparator it can at code 16, and keeps the result, so a later
+        request for the offsets at code 16 costs no further run.
         """
         codes = list(codes)
+        size = -(-len(codes) // self.sweep_parts)
+        parts = [codes[start:start + size] for start in range(0, len(codes), size)]
         jobs = []
         for swept, searched in zip(SWEEP_PASSES, SEARCH_PASSES):
             swept = [index for index in swept if index in indices]
             searched = [index for index in searched if index in indices] if self.search_centre else []
             if swept:
-                jobs.append((swept, codes, {index: [CENTRE_CODE] for index in searched}))
+                for number, part in enumerate(parts):
+                    jobs.append((swept, part, {index: [CENTRE_CODE] for index in searched} if number == 0 else {}))
         readouts = {}
         for found, thresholds in self._run_passes(jobs):
-            readouts.update(found)
+            for index, readout in found.items():
+                readouts.setdefault(index, []).extend(readout)
             self.centre_offsets.update({index: value for (index, _), value in thresholds.items()})
         return readouts
 
@@ -310,21 +316,11 @@ class Fixture:
 
     def _run(self, name, text):
         self.runs += 1
-        deck = self.workdir / f"{name}.sp"
-        log = self.workdir / f"{name}.log"
-        deck.write_text(text)
         try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir, capture_output=True,
-                                    text=True, timeout=self.minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise FixtureError(f"{name} ran past {self.minutes} minutes") from None
-        log.write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise FixtureError(f"ngspice failed on {name} (exit {result.returncode}), see {log}")
-        if re.search(r"^\s*(Error|ERROR)\b|measure failed|simulation interrupted|Timestep too small",
-                     result.stdout + result.stderr, re.MULTILINE):
-            raise FixtureError(f"ngspice reported an error on {name}, see {log}")
-        return result.stdout
+            output, _ = run_deck(self.workdir, name, text, self.minutes)
+        except BlockError as error:
+            raise FixtureError(str(error)) from None
+        return output
 
     # -------------------------------------------------------------- passes
 
@@ -405,6 +401,8 @@ class Fixture:
         name = ("sweep_" if swept else "search_") + "_".join(map(str, sorted(set(swept) | set(searched))))
         if repeats > 1:
             name += "_codes_" + "_".join(map(str, next(iter(searched.values()))))
+        if swept and len(codes) < len(CODES):
+            name += f"_codes_{codes[0]}_to_{codes[-1]}"
         output = self._run(name, self.deck("fixture pass", trim_levels, inputs, control))
 
         # sweep readouts

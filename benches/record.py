@@ -3,7 +3,6 @@
 # record.py    Fixture trim, then a near-Nyquist record on the whole circuit
 # ==============================================================================
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ from deck import expand, with_parameters  # noqa: E402
 from fixture import Fixture, FixtureError, trim_everywhere  # noqa: E402
 from measures import (BadRecord, conversions, crossing_near, held_input, ideal_code, max_code_error,  # noqa: E402
                       median, read_waveform, trip_levels, value_at)
+from model_blocks import BlockError, run_deck  # noqa: E402
 from post import NAMES  # noqa: E402
 from trim import GarbledReadout, find_codes  # noqa: E402
 
@@ -54,13 +54,7 @@ def main():
     text = with_parameters(text, **{f"trim_code_{index}": code for index, code in codes.items()})
     lines = text.splitlines()
     lines[1:1] = [f".include {fixture.header}", f".include {fixture.netlist}"]
-    deck = folder / "record_run.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            timeout=40 * 60)
-    (folder / "record_run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise FixtureError(f"ngspice failed on the record (exit {result.returncode})")
+    run_deck(folder, "record_run", "\n".join(lines) + "\n", 40)
 
     analyse(folder)
     times = os.times()
@@ -107,5 +101,5 @@ def analyse(folder):
 if __name__ == "__main__":
     try:
         main()
-    except (BadRecord, FixtureError, GarbledReadout) as error:
+    except (BadRecord, BlockError, FixtureError, GarbledReadout) as error:
         raise SystemExit(f"record: {error}")
