@@ -23,7 +23,7 @@ from pathlib import Path
 from deck import expand, frame_pwl, signoff_setting
 from model_blocks import BlockError, run_deck
 from trim import GarbledReadout, threshold_target_mv
-from trim.procedure import CENTRE_CODE, CODES
+from trim.procedure import CENTRE_CODE
 
 # ------------------------------------------------------------------ timing
 # Rising clock edges cross half supply at 2.5 ns + k x 5 ns. The logic leaves
@@ -116,7 +116,6 @@ class Fixture:
         self.minutes = minutes
         self.options = options
         self.parallel = 1
-        self.sweep_parts = 1
         self.runs = 0
         self.trim_codes = {index: CENTRE_CODE for index in range(8)}
         self.search_centre = True
@@ -133,25 +132,20 @@ class Fixture:
     def step_codes(self, indices, codes):
         """Sweep the codes, one frame a code.
 
-        Each pass's codes are split into sweep_parts transients that can run
-        side by side. The first of them starts by searching the threshold of
-        every comparator it can at code 16, and keeps the result, so a later
-        request for the offsets at code 16 costs no further run.
+        Each pass's transient first searches the threshold of every comparator
+        it can at code 16, and keeps the result, so a later request for the
+        offsets at code 16 costs no further run.
         """
         codes = list(codes)
-        size = -(-len(codes) // self.sweep_parts)
-        parts = [codes[start:start + size] for start in range(0, len(codes), size)]
         jobs = []
         for swept, searched in zip(SWEEP_PASSES, SEARCH_PASSES):
             swept = [index for index in swept if index in indices]
             searched = [index for index in searched if index in indices] if self.search_centre else []
             if swept:
-                for number, part in enumerate(parts):
-                    jobs.append((swept, part, {index: [CENTRE_CODE] for index in searched} if number == 0 else {}))
+                jobs.append((swept, codes, {index: [CENTRE_CODE] for index in searched}))
         readouts = {}
         for found, thresholds in self._run_passes(jobs):
-            for index, readout in found.items():
-                readouts.setdefault(index, []).extend(readout)
+            readouts.update(found)
             self.centre_offsets.update({index: value for (index, _), value in thresholds.items()})
         return readouts
 
@@ -401,8 +395,6 @@ class Fixture:
         name = ("sweep_" if swept else "search_") + "_".join(map(str, sorted(set(swept) | set(searched))))
         if repeats > 1:
             name += "_codes_" + "_".join(map(str, next(iter(searched.values()))))
-        if swept and len(codes) < len(CODES):
-            name += f"_codes_{codes[0]}_to_{codes[-1]}"
         output = self._run(name, self.deck("fixture pass", trim_levels, inputs, control))
 
         # sweep readouts

@@ -157,28 +157,3 @@ def test_expand_inlines_and_drops_models(tmp_path):
     with pytest.raises(ValueError):
         with_parameters(text, missing=1)
 
-
-def test_sweep_in_parts_reads_every_code_once(target):
-    names = []
-
-    def run(name, text):
-        names.append(name)
-        swept = fixture.SWEEP_PASSES[0] if name.startswith("sweep_0_") else fixture.SWEEP_PASSES[1]
-        codes = [int(code) for code in re.search(r"_codes_(\d+)_to_(\d+)$", name).groups()]
-        lines = [f"sweep {index} {code} {1.8 if code < 20 else 0.0}" for index in swept
-                 for code in range(codes[0], codes[1] + 1)]
-        if codes[0] == 0:
-            searched = fixture.SEARCH_PASSES[0] if name.startswith("sweep_0_") else fixture.SEARCH_PASSES[1]
-            lines += [f"search {index} 16 {step} 0.0 0.0" for index in searched
-                      for step in range(1, fixture.SEARCH_STEPS + 1)]
-            lines += [f"threshold {index} 16 0.001" for index in searched]
-        return "\n".join(lines)
-
-    target._run = run
-    target.sweep_parts = 2
-    readouts = target.step_codes(list(range(8)), list(range(32)))
-    assert sorted(names) == ["sweep_0_1_2_3_7_codes_0_to_15", "sweep_0_1_2_3_7_codes_16_to_31",
-                             "sweep_3_4_5_6_codes_0_to_15", "sweep_4_5_6_codes_16_to_31"]
-    for index in range(8):
-        assert sorted(readouts[index]) == [(code, int(code < 20)) for code in range(32)]
-    assert set(target.centre_offsets) == set(range(8))
