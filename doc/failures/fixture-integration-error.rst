@@ -129,8 +129,40 @@ setting on the same pass:
    same .option line, where ngspice keeps the first, and ran the reference
    twice.
 
-That pass costs about 61 CPU-s a frame, so a trim costs about 105
-CPU-minutes, seven times the target; the chip bench's trim and residual of
-sample 1 at tt took 133 CPU-minutes in the CI run of commit 69436c1. The levers left are the fixture's
-device count (the samplers of the inputs that feed no DAC) and fewer frames
-a trim; neither has been tried, so the target stays open.
+5. Device bypass (bypass=1) at reltol 1e-4. A profile of the first
+   67.5 ns of the fixture's sweep pass (mismatch sample 1 at tt, the decks of
+   the CI run of commit 5f85c26) found 8,932 equations for 1,560 MOSFETs,
+   about 1,000 accepted time points a frame, a quarter of all points
+   rejected, and three quarters of the analysis time in device evaluation.
+   trtol=20 and itl4=40 left the accepted and rejected points exactly as
+   they were, so the step is set by the switching and the logic's events,
+   not by the truncation error or the iteration limit. Bypass cut the
+   analysis time by about a quarter with the same points, but the two
+   residual search passes of that sample, rerun with it, moved the
+   thresholds by up to 21 mV (comparator 2 at code 20 from -0.50 mV to
+   +20.50 mV, comparator 7 at code 11 from -2.50 mV to -13.50 mV), so it is
+   not kept. Every fixture run also spends about 60 CPU-s on setting up the
+   kit's devices before its first time point.
+
+6. Each sweep pass split into two transients of 16 codes, for wall time
+   only. The second halves (codes 16 to 31, no search frames, one settling
+   frame and one warm-up frame at code 16) of both passes of mismatch sample
+   1 at tt read other codes than the whole passes of the CI run of commit
+   5f85c26: comparator 2 read zero at codes 16 to 20, where the whole pass
+   read one and its code-16 search had found its threshold 13.5 mV below
+   the target, and comparators 1, 3 and the SAR comparator moved by one or
+   two codes. A second run of the same halves with every input at its
+   target from the start read exactly the same, so the input's step at the
+   warm-up frame is not the cause. The cause was not found. The whole
+   passes agree with the searches (every code picked from them gives a
+   residual of 2.5 mV or less in a search of its own), so each pass stays
+   one transient. The split would not have shortened CI either, whose time
+   is set by its total CPU time rather than by its longest run.
+
+That pass costs about 61 CPU-s a frame under CI load (about 46 on a lightly
+loaded machine), so a trim costs about 105 CPU-minutes, seven times the
+target; the chip bench's trim and residual of sample 1 at tt took 122
+CPU-minutes in the CI run of commit 5f85c26. A trim needs the 64 frames of
+its two sweeps at least, and at about 1,000 time points a frame no setting
+tried has made a frame cheaper without moving a threshold, so the target is
+out of reach with this fixture and these blocks.
