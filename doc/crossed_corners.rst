@@ -314,3 +314,79 @@ The trim_ripple_flash bench, rerun at sf_hot on the same commit with its
 reltol 1e-4 setting, read 0.375 mV against the 2 mV bar, so the 10.63 mV of
 section 3.4 came from the earlier bench and flash netlist, and the row is
 met at all four crossings (the other three in the runs of section 3.4).
+
+5 Reruns with the routed logic delays
+=====================================
+
+Since section 4 the logic's d_cosim view takes its delays by class from the
+routed netlist (note "One clock-to-output delay for every output"), which
+moves the enables at every corner. Every bench of section 2 was therefore
+run once more at the four crossings, on commit 6f46385 (schematic with the
+extracted array, nominal devices, ``signoff sim``). The commits made while
+these runs went on change no file that they read. The table lists each
+figure against its bar. The sampler's spread is the largest less the
+smallest RC lag of its 18 outputs.
+
++-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
+| Bench             | Figure                     | Bar      | ss_cold_rc_low | ff_hot_low_supply | fs_cold     | sf_hot |
++===================+============================+==========+================+===================+=============+========+
+| sampler           | RC lag, worst (ps)         | 100 max  | 77.0           | 98.0              | 95.0        | 74.5   |
++                   +----------------------------+----------+----------------+-------------------+-------------+--------+
+|                   | RC lag spread (ps)         | 10 max   | 5.98           | 10.79 fail        | 6.05        | 6.04   |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
+| ref_ladder        | Tap memory (mV)            | 1 max    | 0.060          | 0.015             | 0.021       | 0.019  |
++                   +----------------------------+----------+----------------+-------------------+-------------+--------+
+|                   | vcm_t at decision (mV)     | 1 max    | 0.241          | 0.236             | 0.307       | 0.283  |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
+| dac_settle        | Settling, worst (ps)       | 900 max  | 1446 fail      | 711               | 948 fail    | 699    |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
+| clkgen            | phi_se to samp (ns)        | 0.15 min | 0.391          | 0.279             | 0.287       | 0.303  |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
+| parasitic         | Top-plate parasitic (%)    | 20 max   | 13.67          | 10.67             | 10.80       | 13.38  |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
+| frame             | Wrong codes of four        | 0        | 0              | 0                 | 0           | 0      |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
+| held              | Flash minus SAR (mV)       | 3 max    | 2.10           | 1.85              | 3.39 fail   | 0.82   |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
+| sar_decisions     | c3, c4 against c2 (mV)     | 1 max    | 0.063          | 0.187             | 0.062       | 0.063  |
++                   +----------------------------+----------+----------------+-------------------+-------------+--------+
+|                   | Trim step (mV)             | 2.7 to 4 | 3.015          | 3.111             | 3.103       | 3.015  |
++                   +----------------------------+----------+----------------+-------------------+-------------+--------+
+|                   | Reach down, up (mV)        | 40 min   | 48.3, 45.1     | 49.8, 46.6        | 49.6, 46.6  | 48.3,  |
+|                   |                            |          |                |                   |             | 45.1   |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
+| trim_ripple_sar   | Threshold shift (mV)       | 2 max    | 0.062          | 0.062             | 0.062       | 0.062  |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
+| trim_ripple_flash | Threshold shift (mV)       | 2 max    | 0.625          | 0.380             | 0.375       | 0.375  |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
+
+The three misses are those of sections 3.1, 3.2 and 4, with nearly the same
+figures: the DAC settling at the two slow crossings (and at the locked
+ss_cold, pending as dac_settle_ss), the sampler's spread at
+ff_hot_low_supply (crossed_sampler_spread) and the held difference at
+fs_cold (crossed_held_fs_cold), where every flash comparator again holds 2.1
+to 3.4 mV below the SAR comparator. Against section 4 the held difference
+moved from 2.74 to 2.10 mV at ss_cold_rc_low and by 0.01 mV at the other
+three crossings. The block benches do not run the logic, and their figures
+differ from those of section 2 by the changes made to the blocks since then
+and, for the sampler's spread, by its definition here. Nothing that met its
+bar in section 4 misses it now, and the frame bench converts its four code
+centres at every crossing.
+
+The CPU time of the whole ``signoff sim`` command of the five benches that
+run the logic is listed below in seconds. The block benches took 3 to 22 s
+each.
+
++-------------------+----------------+-------------------+---------+--------+
+| Bench             | ss_cold_rc_low | ff_hot_low_supply | fs_cold | sf_hot |
++===================+================+===================+=========+========+
+| frame             | 180            | 174               | 169     | 152    |
++-------------------+----------------+-------------------+---------+--------+
+| held              | 139            | 128               | 136     | 135    |
++-------------------+----------------+-------------------+---------+--------+
+| sar_decisions     | 638            | 579               | 645     | 590    |
++-------------------+----------------+-------------------+---------+--------+
+| trim_ripple_sar   | 426            | 370               | 325     | 288    |
++-------------------+----------------+-------------------+---------+--------+
+| trim_ripple_flash | 718            | 671               | 853     | 723    |
++-------------------+----------------+-------------------+---------+--------+

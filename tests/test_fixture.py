@@ -156,4 +156,3 @@ def test_expand_inlines_and_drops_models(tmp_path):
     assert with_parameters(text, gain=5).endswith(".param gain=5")
     with pytest.raises(ValueError):
         with_parameters(text, missing=1)
-
