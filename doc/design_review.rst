@@ -43,9 +43,11 @@ The table lists each finding with its severity, its fix and its coverage.
      - Four fixture inputs, one per pair of comparators that share taps
        (k and 8 - k, comparator 4 with the SAR comparator), each with its own
        samplers, in two passes.
-     - ``benches/fixture.py``; chip and record benches at every corner; the
-       agree bench at tt, which sets T(24), T(32) and T(40) of the whole
-       circuit against the model built from the fixture's thresholds
+     - ``benches/fixture.py``; chip bench at every corner and the record
+       bench at tt in CI, the other samples and corners by ``make
+       long_trims``; the agree bench at tt, which sets T(24), T(32) and
+       T(40) of the whole circuit against the model built from the fixture's
+       thresholds
    * - R3
      - moderate
      - At a 2 mV step a 5-bit trim reaches only -32/+30 mV from code 16, so
@@ -60,7 +62,8 @@ The table lists each finding with its severity, its fix and its coverage.
        73 mV of memory.
      - phi_se = track and not (clk and late), with late launched on the
        falling edge in c0.
-     - ``benches/clkgen.sp``; record bench at every corner
+     - ``benches/clkgen.sp``; record bench at tt in CI, at ss_cold and
+       ff_hot by ``make long_trims``
    * - R5
      - serious
      - An adc_bridge with a band between in_low and in_high makes a 100 ps
@@ -108,8 +111,10 @@ The table lists each finding with its severity, its fix and its coverage.
        1.0 to 1.2 ns, and a d_cosim bridge with a short delay would hide it.
      - 1.3 ns from the edge to the DAC switched. The output bridges carry
        the kit's dfxtp_1 clock-to-Q of each corner.
-     - staircase and record benches at ss_cold; flow slack rows (flow not
-       built yet, listed in ``signoff/pending``)
+     - staircase bench at ss_cold; the flow's slack rows, whose routed
+       delays the bridges now carry by class at each corner; record bench at
+       ss_cold by ``make long_trims``, which stopped on its aperture step
+       (note "SAR top plates still settling at ss_cold")
 
 2 Cases of the second review
 ============================
@@ -280,7 +285,9 @@ bench named here is in the macro's configuration unless it says otherwise.
        top-plate difference at its c2, c3 and c4 trip levels, finds the
        instant where the input had that value, prints the median delay from
        the clock pin as the aperture delay, and takes ideal codes there.
-     - record bench at every corner; ``tests/test_measures.py``
+     - record bench at tt in CI and at ss_cold and ff_hot by ``make
+       long_trims`` (stopped on its aperture step at ss_cold);
+       ``tests/test_measures.py``
 
 4 Findings on the changed plan
 ==============================
