@@ -439,12 +439,20 @@ means that CI does not run the bench at that corner.
      - model_ramp, model
 
 The record and the residual are converted and trimmed at tt only in CI,
-because a fixture trim costs about two CPU-hours (section 5). ``make
-long_trims`` converted the record at ss_cold (0) and ff_hot (1) and trimmed
-mismatch samples 1 and 2 at both (residual 2.50 and 1.50 mV at ss_cold,
-2.50 and 2.50 mV at ff_hot, offsets before trim up to 20.5 mV) on commit
-69436c1, before the logic's routed delays were taken into the circuit. Those
-runs have not been repeated on this version.
+because a fixture trim costs about two CPU-hours (section 5). Runs of the
+chip bench as ``make long_trims`` makes them, on the design of commit
+5f85c26 (bench code of commit db2174a), left residuals of 3.50 mV (tt sample
+2), 3.50 mV (tt sample 3), 3.50 mV (tt sample 4), 3.50 mV (ss_cold sample
+4), 2.50 mV (ff_hot sample 3) and 2.50 mV (ss_cold sample 3), with a
+largest DNL of 0.125, 0.078, 0.078, 0.094 and 0.047 LSB in the first five
+(model) and no missing code. The model part of ss_cold sample 3 stopped on
+the 20-minute limit of its held deck while the run was held at the lowest
+priority beside a CI run. The record
+converted at ff_hot with max_code_error 1 (aperture delay 117 ps). At
+ss_cold it stopped in its aperture step, because the SAR's top plates are
+still settling when they are read (note "SAR top plates still settling at
+ss_cold"). Samples 1 and 2 at ss_cold and ff_hot were trimmed on commit
+69436c1, before the logic's routed delays (2.50, 1.50, 2.50 and 2.50 mV).
 
 The agreement is found to the searches' 0.5 mV: the whole circuit's
 transitions come from a bisection of seven steps, and the model's from the
@@ -456,11 +464,12 @@ four inputs reproduce the taps of the whole circuit.
 Without mismatch the trim codes stay within a few steps of 16, because the
 ladder is set for the pull that the flash bottom plates put on the taps
 before each decision (note "Flash thresholds pulled by the taps"). Over the
-35 flash comparators of the five samples trimmed by commit 69436c1 the
-offsets before trim averaged 3.6 mV with a standard deviation of 9.7 mV, so
-the reach of about 48 mV down and 45 mV up from code 16 (3 mV steps) covers
-offsets 4.6 standard deviations above the mean and 5.0 below it, an estimate
-from few samples.
+49 flash comparators of the 7 samples trimmed on the design of commit
+5f85c26 (sample 1 at tt in CI, the others as above) the offsets before trim
+averaged 0.9 mV with a standard deviation of 11.2 mV. The reach of about 48
+mV down and 45 mV up from code 16 (3 mV steps) covers offsets 4.2 standard
+deviations above the mean and 4.1 below it, an estimate from few samples.
+Finding G1 of the design review asks for four.
 
 The chip bench takes each comparator's trim step from its code-16 search and
 a second search, at the code picked or, for a comparator picked at 16, at

@@ -39,7 +39,7 @@ switches of all eight comparators. The bottom-plate switches open about
 ## 2 Results
 
 The table below gives every row of the specification and of the project
-with the figure of the CI run of commit 5f85c26 (`.ci/run` in a clean clone
+with the figure of the CI run of commit 061de3b (`.ci/run` in a clean clone
 with an empty HOME, at tt, ss_cold and ff_hot as each row asks). Transistor
 figures are from the schematic (junction areas, wire loads from the
 floorplan sketch) with the DAC array extracted from its drawn layout and the
@@ -70,10 +70,33 @@ Rows not met or not run stand in `signoff/pending` with their reasons.
 
 A fixture trim costs about two CPU-hours, so CI trims one mismatch sample
 and converts the record at tt only. `make long_trims` runs the rest through
-`signoff sim`. It converted the record at ss_cold (0) and ff_hot (1) and
-trimmed samples 1 and 2 at both (residual 2.50 and 1.50 mV at ss_cold, 2.50
-and 2.50 mV at ff_hot) on commit 69436c1, before the logic's routed delays
-were taken into the circuit; those runs have not been repeated since.
+`signoff sim`, outside CI. The table below lists the chip bench's runs of
+that kind on the design of commit 5f85c26: the chip bench with
+`FOREFLASH_TRIM_ALL=1` on that CI run's header and netlist of each sample,
+with the bench code of commit db2174a (schematic, extracted array, routed
+logic delays). Residual, offsets and steps are transistor figures, and DNL
+and missing codes come from the model built in the same run.
+
+| Run | Residual (mV) | Largest offset before trim (mV) | Trim steps (mV) | DNL (model, LSB) | Missing codes (model) |
+|---|---|---|---|---|---|
+| chip, tt sample 2 | 3.50 | 12.5 | 3.00 to 3.33 | 0.125 | 0 |
+| chip, tt sample 3 | 3.50 | 21.5 | 3.00 to 3.50 | 0.078 | 0 |
+| chip, tt sample 4 | 3.50 | 23.5 | 3.00 to 4.00 | 0.078 | 0 |
+| chip, ss_cold sample 3 | 2.50 | 25.5 | 1.00 to 3.50 | none, see below | none |
+| chip, ss_cold sample 4 | 3.50 | 18.5 | 3.00 to 4.00 | 0.094 | 0 |
+| chip, ff_hot sample 3 | 2.50 | 18.5 | 2.98 to 3.00 | 0.047 | 0 |
+
+The record converted at ff_hot with max_code_error 1 (aperture delay
+117 ps). At ss_cold it converted and then stopped in its aperture step,
+because the SAR's top plates are still settling when they are read (note
+"SAR top plates still settling at ss_cold"), so it gave no figure. Samples
+1 and 2 at ss_cold and ff_hot were trimmed on commit 69436c1, before the
+routed logic delays (2.50, 1.50, 2.50 and 2.50 mV), and ff_hot sample 4 has
+not been trimmed. The step of 1.00 mV at ss_cold sample 3 is comparator 6
+between codes 16 and 15, from two searches that are each known to 0.5 mV
+(`trim_step_flash` in `signoff/pending`). The model part of ss_cold sample 3
+stopped when its held deck ran past its 20-minute limit, because the run was
+held at the lowest priority beside a CI run, so that sample has no DNL.
 
 CI plants four faults, each a patch applied to a copy: the input bridges
 given a band (caught by the frame row), one unit of group 8 entered as group
@@ -133,16 +156,21 @@ The repository keeps one block a file.
 
 ## 5 CI time
 
-The CI run of commit 5f85c26 took 91 minutes on eight cores.
+The CI run of commit 061de3b took 89 minutes 16 seconds on eight cores,
+with two trims of `make long_trims` running beside it at the lowest priority
+for most of that time.
 A fixture trim at reltol 1e-4 costs about two CPU-hours against the target
-of 15 CPU-minutes (four attempts are recorded in the note "Comparator
-thresholds set by the tolerance"), so CI trims one mismatch sample at tt and
-converts the record at tt only. The chip bench's nominal runs search every
-threshold at two codes for the model (about 45 CPU-minutes each), and the
-agree bench searches them once more beside its whole-circuit bisection.
-With those, CI takes more than its 90-minute target. A whole-circuit cycle
-cost 5.2 CPU-seconds on a lightly loaded machine (frame bench at tt,
-126 CPU-seconds for 24 cycles, commit 69436c1) and about 11 under CI load
-(staircase bench, about 3,500 CPU-seconds for 320 cycles), against the
+of 15 CPU-minutes. Six attempts are recorded in the note "Comparator
+thresholds set by the tolerance", and a trim cannot cost less than about
+50 CPU-minutes with this fixture, because its two sweeps take 64 frames of
+about 46 CPU-seconds each. CI therefore trims one mismatch sample at tt and
+converts the record at tt only, and the other samples and corners are
+trimmed by `make long_trims` (section 2). The chip bench's nominal runs
+search every threshold at two codes for the model (about 45 CPU-minutes
+each), and the agree bench searches them at code 16 beside its
+whole-circuit bisection. A whole-circuit cycle cost 5.2 CPU-seconds on a
+lightly loaded machine (frame bench at tt, 126 CPU-seconds for 24 cycles,
+commit 69436c1) and about 10 under CI load (staircase bench at tt, about
+3,100 CPU-seconds for 325 cycles, CI run of commit 5f85c26), against the
 target of 5. The 30-minute aim is out of reach while the residual row is
 trimmed on transistors.
