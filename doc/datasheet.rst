@@ -41,7 +41,9 @@ subcircuit (``trim3_2`` is bit 2 of trim3).
      - 1.2 V reference, 169 uA into the ladder plus the DAC's charge
    * - vinp, vinn
      - input
-     - Differential input, common mode 0.6 V, 2.4 V full scale differential
+     - Differential input, common mode 0.6 V, 2.4 V full scale differential,
+       each driven from 10 ohm or less; from 50 ohm a near-Nyquist record at
+       ss_cold fails the one-code row
    * - clk
      - input
      - 200 MHz clock
@@ -103,11 +105,12 @@ The code is registered at the rising edge that starts the next c0, and dvalid
 is high for that cycle. The latency from the sampling edge to dout is four
 clock cycles (20 ns). After reset is released, the logic passes the release
 through two registers, and the first sampling edge comes on the third rising
-clock edge.
+clock edge. After power-up the first conversion is not valid, although dvalid
+is high, because the boost capacitors charge only while the switches are off.
 
-The aperture delay, from the clock pin to the fall of phi_se, is a datasheet
-figure (section 6). Benches take each sample's ideal code at the measured fall
-of phi_se.
+The aperture delay runs from the clock pin to the effective sampling instant
+(section 6.2), which comes before phi_se's half-supply crossing. Ideal codes
+are taken at that instant.
 
 When tapc joins the flash bottom plates to the taps in c1, tap m takes
 C (2 tap_m - 1.2 V) every frame, whatever the input, and the ladder cannot
@@ -352,7 +355,9 @@ means that CI does not run the bench at that corner.
      - \-
      - \-
      - 1.6
-     - power, transistors (logic as kit cells)
+     - power, transistors (logic as kit cells), with the kit cells as
+       schematic netlists, which carry no junction areas or wiring, so the
+       figure is low; routing is not included
    * - Residual threshold error after trim, worst comparator, sample 1 (mV)
      - 2.50
      - \-
@@ -406,7 +411,8 @@ means that CI does not run the bench at that corner.
      - 10.8
      - 13.5
      - 20
-     - parasitic, extracted array
+     - parasitic, extracted array (without the 10 fF top-plate route to
+       the comparator)
    * - Flash minus SAR held input at 0.15 V/ns (mV)
      - 1.21
      - 1.93
@@ -447,12 +453,14 @@ chip bench as ``make long_trims`` makes them, on the design of commit
 largest DNL of 0.125, 0.078, 0.078, 0.094 and 0.047 LSB in the first five
 (model) and no missing code. The model part of ss_cold sample 3 stopped on
 the 20-minute limit of its held deck while the run was held at the lowest
-priority beside a CI run. The record
-converted at ff_hot with max_code_error 1 (aperture delay 117 ps). At
-ss_cold it stopped in its aperture step, because the SAR's top plates are
-still settling when they are read (note "SAR top plates still settling at
-ss_cold"). Samples 1 and 2 at ss_cold and ff_hot were trimmed on commit
-69436c1, before the logic's routed delays (2.50, 1.50, 2.50 and 2.50 mV).
+priority beside a CI run. The record converted at ff_hot with
+max_code_error 1 (aperture delay 117 ps). At ss_cold it stopped in its
+aperture step, because the SAR's top plates are still settling when they
+are read (note "SAR top plates still settling at ss_cold"). The record bench
+drives the input from 50 ohm a side, and from 50 ohm a record at ss_cold
+fails the one-code row (section 2). Samples 1 and 2 at ss_cold and ff_hot
+were trimmed on commit 69436c1, before the logic's routed delays (2.50,
+1.50, 2.50 and 2.50 mV).
 
 The agreement is found to the searches' 0.5 mV: the whole circuit's
 transitions come from a bisection of seven steps, and the model's from the
@@ -485,7 +493,9 @@ Yosys netlist on the kit's cells, and takes the mean current of each supply
 over whole frames. In the CI run of commit 5f85c26 vdd drew
 0.899 mW (comparators, samplers, clocks, DAC drivers and
 logic) and vref 0.346 mW (the ladder's 169 uA and the DAC's
-charge), 1.245 mW in all (transistors).
+charge), 1.245 mW in all (transistors), with the kit cells as schematic
+netlists, which carry no junction areas or wiring, so the figure is low;
+routing is not included.
 
 6.2 Aperture delay
 ------------------
@@ -718,7 +728,8 @@ never shared between benches. The sources are listed below.
    * - charge share of every group on both sides, array and top-plate
      - a 0.3 V step of each group's bottom plates through 50 ohm on the
        parasitic array as the netlist has it (extracted in CI), with the SAR
-       comparator's input stage on the top plates
+       comparator's input stage on the top plates (without the 10 fF
+       top-plate route to the comparator)
    * - SAR comparator delay against overdrive, time to the register edge
      - the SAR comparator with its preamplifier, clkgen, the DAC and the
        kit buffers in the frame, overdrives of 0.1 to 100 mV at the ADC
@@ -747,7 +758,8 @@ noise.
      - 622
      - 742
      - 517
-   * - Top-plate parasitic with the SAR comparator input, worse side (%)
+   * - Top-plate parasitic with the SAR comparator input, worse side, without
+       the 10 fF top-plate route to the comparator (%)
      - 12.0
      - 10.8
      - 13.6

@@ -34,7 +34,8 @@ ngspice through d_cosim.
 The sampling instant is the fall of phi_se = track and not (clk and late),
 one kit gate after the received clock edge, on one net to the top-plate
 switches of all eight comparators. The bottom-plate switches open about
-0.3 ns later.
+0.3 ns later. Each input, vinp and vinn, must be driven from 10 ohm or
+less. From 50 ohm a near-Nyquist record at ss_cold fails the one-code row.
 
 ## 2 Results
 
@@ -50,15 +51,15 @@ Rows not met or not run stand in `signoff/pending` with their reasons.
 | Row | Limit | Figure (tt, ss_cold, ff_hot) | Bench | Source |
 |---|---|---|---|---|
 | function_tt, function | 0 wrong codes | 0, 0, 0 | staircase | transistors |
-| record | at most 1 code | 1 at tt (aperture delay 127 ps); not run at ss_cold and ff_hot in CI | record | transistors |
+| record | at most 1 code | 1 at tt (aperture delay 127 ps); not run at ss_cold and ff_hot in CI; fails at ss_cold from 50 ohm a side, as the bench drives the input (section 1) | record | transistors |
 | ripple | at most 1 code | 0, 0, 0 | ripple | transistors |
-| power | at most 1.6 mW | 1.245 at tt (vdd 0.899, vref 0.346) | power | transistors, logic as kit cells |
+| power | at most 1.6 mW | 1.245 at tt (vdd 0.899, vref 0.346), with the kit cells as schematic netlists, which carry no junction areas or wiring, so the figure is low; routing is not included | power | transistors, logic as kit cells |
 | residual | at most 9 mV | 2.50 at sample 1, tt (offsets before trim up to 16.5 mV, steps 3.00 to 3.25 mV); the other 11 samples are not trimmed in CI | chip | transistors |
 | dnl | at most 0.5 LSB | 0.110 at sample 1, tt; 0.125, 0.078, 0.093 without mismatch | chip | model |
 | missing_codes | 0 | 0 at sample 1, tt; 0, 0, 0 without mismatch | chip | model |
 | sndr (stretch 36 dB) | at least 34 dB | 37.17, 37.19, 37.17 | chip | model, noise estimated from .noise |
 | agreement | at most 0.25 LSB | 0.0001 at tt (found to 0.5 mV, 0.013 LSB) | agree | model against transistors |
-| dac_parasitic | at most 20 % | 12.0, 10.8, 13.5 | parasitic | extracted array, schematic SAR comparator |
+| dac_parasitic | at most 20 % | 12.0, 10.8, 13.5 (without the 10 fF top-plate route to the comparator) | parasitic | extracted array, schematic SAR comparator |
 | logic_bench, logic_reset | 0, 0 | 0 failures in 6639 checks, 0 unknown outputs | logic | model and RTL in Icarus |
 | flow rows | 0 violations, slack at least 0, 5 ns, 5 % | 0 violations, setup 0.042 ns, hold 0.127 ns, 5.0 ns, 5 % | flow | routed and extracted adc_ctrl |
 | frame (project) | 0 wrong codes | 0 at tt | frame | transistors |
