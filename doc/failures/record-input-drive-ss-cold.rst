@@ -27,7 +27,7 @@ T(61) and T(3) read one code inward for every distance up to 22.5 mV from
 =====
 
 The input must be driven from 10 ohm or less a side, as section 2 of the
-datasheet states. From 10 ohm a side the same records at tt, ff_hot and ss_cold
-(both phases) stayed within one code at every conversion. The record bench
-still drives the input from 50 ohm, so its record at ss_cold stands in the
-pending list.
+datasheet states. From 10 ohm a side the same records at tt, ff_hot and
+ss_cold (both phases) stayed within one code at every conversion. The record
+bench still drives the input from 50 ohm, so its record at ss_cold stands in
+the pending list.

@@ -157,9 +157,10 @@ The repository keeps one block a file.
 
 ## 5 CI time
 
-The CI run of commit 061de3b took 89 minutes 16 seconds on eight cores,
-with two trims of `make long_trims` running beside it at the lowest priority
-for most of that time.
+The CI run of commit 9f0464b took 65 minutes 52 seconds on eight cores
+with nothing else running. The run of commit 061de3b, on the same design,
+took 89 minutes 16 seconds with two trims of `make long_trims` beside it at
+the lowest priority.
 A fixture trim at reltol 1e-4 costs about two CPU-hours against the target
 of 15 CPU-minutes. Six attempts are recorded in the note "Comparator
 thresholds set by the tolerance", and a trim cannot cost less than about
