@@ -2,13 +2,9 @@ foreflash-sar dac_settle: DAC top-plate settling with drivers and reference
 * ==============================================================================
 * dac_settle.sp    DAC settling to 0.1 LSB after each driver step
 * ==============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include design/cdac.sp
-.include design/cdac_drive.sp
-.include design/ref_ladder.sp
+* signoff supplies the models, temperature, vdd, vref and the cells (the
+* extracted array in place of design/cdac.sp).
 .option num_threads=1
-.param vdd=1.8 vref=1.2
 
 * Two arrays share the reference. The first converts a sampled input of
 * +10 mV: the flash sets groups 0 to 3 high and 4 to 6 low at 1 ns, and the

@@ -44,7 +44,8 @@ xdrive      enable enable enable enable 0 0 0 enable 0 0 0 0 0 0 enable enable e
 * ------------------------------------------------------------ sampler and loads
 xsampler    vin sw d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 f1 f2 f3 f4 f5 f6 f7 vdd_sampler 0 sampler
 xdac        vcm vcm d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac
-* flash bottom plates: a w=5 l=5 MIM each and 5 fF of tap switch junctions
+* flash bottom plates: a w=5 l=5 MIM each, 5 fF of tap switch junctions and
+* the 10 fF of the 15 um plate wire (wire_plates)
 XCF1         vcm            f1       sky130_fd_pr__cap_mim_m3_1  w=5 l=5
 XCF2         vcm            f2       sky130_fd_pr__cap_mim_m3_1  w=5 l=5
 XCF3         vcm            f3       sky130_fd_pr__cap_mim_m3_1  w=5 l=5
@@ -52,13 +53,13 @@ XCF4         vcm            f4       sky130_fd_pr__cap_mim_m3_1  w=5 l=5
 XCF5         vcm            f5       sky130_fd_pr__cap_mim_m3_1  w=5 l=5
 XCF6         vcm            f6       sky130_fd_pr__cap_mim_m3_1  w=5 l=5
 XCF7         vcm            f7       sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-CJF1         f1             0        5f
-CJF2         f2             0        5f
-CJF3         f3             0        5f
-CJF4         f4             0        5f
-CJF5         f5             0        5f
-CJF6         f6             0        5f
-CJF7         f7             0        5f
+CJF1         f1             0        15f
+CJF2         f2             0        15f
+CJF3         f3             0        15f
+CJF4         f4             0        15f
+CJF5         f5             0        15f
+CJF6         f6             0        15f
+CJF7         f7             0        15f
 
 .control
 save v(sw) v(vin) v(vin_source) v(vdd_sampler) i(Vsampler) v(xsampler.gate) v(xsampler.boost_top)

@@ -18,8 +18,8 @@ XUP0     pgate_p0   hi0        vdd        vdd   sky130_fd_pr__pfet_01v8  w=2    
 XDP0     pgate_p0   hi0        ngate_p0   vss   sky130_fd_pr__nfet_01v8  w=1.5  l=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58     $ link, sets how fast the vref switch closes
 XTP0     ngate_p0   pgate_n0   pgate_p0   vdd   sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58     $ link back, small as it charges one vss switch gate
 XFP0     ngate_p0   pgate_n0   vss        vss   sky130_fd_pr__nfet_01v8  w=3    l=0.15  ad=0.87  as=0.87  pd=6.58  ps=6.58     $ twice the link, ngate stays low as pgate discharges
-XRP0     bp0        pgate_p0   vref       vref  sky130_fd_pr__pfet_01v8  w=16   l=0.15  ad=4.64  as=4.64  pd=32.58 ps=32.58    $ 2 um a unit, settles in 0.65 ns at ss_cold
-XGP0     bp0        ngate_p0   vss        vss   sky130_fd_pr__nfet_01v8  w=1.6  l=0.15  ad=0.464 as=0.464 pd=3.78  ps=3.78     $ 0.2 um a unit, about the time constant of the PMOS
+XRP0     bp0        pgate_p0   vref       vref  sky130_fd_pr__pfet_01v8  w=16   l=0.15  ad=4.64  as=4.64  pd=32.58 ps=32.58    $ 2 um a unit: 11.3 kohm um at ss_cold into 137 fF of drawn plate, 97 ps
+XGP0     bp0        ngate_p0   vss        vss   sky130_fd_pr__nfet_01v8  w=1.6  l=0.15  ad=0.464 as=0.464 pd=3.78  ps=3.78     $ 0.2 um a unit: 0.79 kohm um at ss_cold, 67 ps
 * negative side
 XUN0     pgate_n0   lo0        vdd        vdd   sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58     $ as the positive side
 XDN0     pgate_n0   lo0        ngate_n0   vss   sky130_fd_pr__nfet_01v8  w=1.5  l=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58     $ as the positive side
@@ -130,15 +130,15 @@ XUP7     pgate_p7   hi7        vdd        vdd   sky130_fd_pr__pfet_01v8  w=2    
 XDP7     pgate_p7   hi7        ngate_p7   vss   sky130_fd_pr__nfet_01v8  w=1.5  l=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58     $ as group 0
 XTP7     ngate_p7   pgate_n7   pgate_p7   vdd   sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58     $ as group 0
 XFP7     ngate_p7   pgate_n7   vss        vss   sky130_fd_pr__nfet_01v8  w=3    l=0.15  ad=0.87  as=0.87  pd=6.58  ps=6.58     $ as group 0
-XRP7     bp7        pgate_p7   vref       vref  sky130_fd_pr__pfet_01v8  w=8    l=0.15  ad=2.32  as=2.32  pd=16.58 ps=16.58    $ 2 um a unit
-XGP7     bp7        ngate_p7   vss        vss   sky130_fd_pr__nfet_01v8  w=0.8  l=0.15  ad=0.232 as=0.232 pd=2.18  ps=2.18     $ 0.2 um a unit
+XRP7     bp7        pgate_p7   vref       vref  sky130_fd_pr__pfet_01v8  w=14   l=0.15  ad=4.06  as=4.06  pd=28.58 ps=28.58    $ 66 ps into 82 fF at ss_cold, wider than 2 um a unit for the bus and a swing it slews
+XGP7     bp7        ngate_p7   vss        vss   sky130_fd_pr__nfet_01v8  w=1.2  l=0.15  ad=0.348 as=0.348 pd=2.98  ps=2.98     $ 54 ps at ss_cold, wider than 0.2 um a unit for the bus
 * negative side
 XUN7     pgate_n7   lo7        vdd        vdd   sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58     $ as the positive side
 XDN7     pgate_n7   lo7        ngate_n7   vss   sky130_fd_pr__nfet_01v8  w=1.5  l=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58     $ as the positive side
 XTN7     ngate_n7   pgate_p7   pgate_n7   vdd   sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58     $ as the positive side
 XFN7     ngate_n7   pgate_p7   vss        vss   sky130_fd_pr__nfet_01v8  w=3    l=0.15  ad=0.87  as=0.87  pd=6.58  ps=6.58     $ as the positive side
-XRN7     bn7        pgate_n7   vref       vref  sky130_fd_pr__pfet_01v8  w=8    l=0.15  ad=2.32  as=2.32  pd=16.58 ps=16.58    $ as the positive side
-XGN7     bn7        ngate_n7   vss        vss   sky130_fd_pr__nfet_01v8  w=0.8  l=0.15  ad=0.232 as=0.232 pd=2.18  ps=2.18     $ as the positive side
+XRN7     bn7        pgate_n7   vref       vref  sky130_fd_pr__pfet_01v8  w=14   l=0.15  ad=4.06  as=4.06  pd=28.58 ps=28.58    $ as the positive side
+XGN7     bn7        ngate_n7   vss        vss   sky130_fd_pr__nfet_01v8  w=1.2  l=0.15  ad=0.348 as=0.348 pd=2.98  ps=2.98     $ as the positive side
 
 * ------------------------------------------------------------- group 8, 2 units
 * positive side
@@ -146,15 +146,15 @@ XUP8     pgate_p8   hi8        vdd        vdd   sky130_fd_pr__pfet_01v8  w=2    
 XDP8     pgate_p8   hi8        ngate_p8   vss   sky130_fd_pr__nfet_01v8  w=1.5  l=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58     $ as group 0
 XTP8     ngate_p8   pgate_n8   pgate_p8   vdd   sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58     $ as group 0
 XFP8     ngate_p8   pgate_n8   vss        vss   sky130_fd_pr__nfet_01v8  w=3    l=0.15  ad=0.87  as=0.87  pd=6.58  ps=6.58     $ as group 0
-XRP8     bp8        pgate_p8   vref       vref  sky130_fd_pr__pfet_01v8  w=4    l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58     $ 2 um a unit
-XGP8     bp8        ngate_p8   vss        vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42     $ minimum width
+XRP8     bp8        pgate_p8   vref       vref  sky130_fd_pr__pfet_01v8  w=9    l=0.15  ad=2.61  as=2.61  pd=18.58 ps=18.58    $ 64 ps into 51 fF at ss_cold, as group 7
+XGP8     bp8        ngate_p8   vss        vss   sky130_fd_pr__nfet_01v8  w=0.8  l=0.15  ad=0.232 as=0.232 pd=2.18  ps=2.18     $ 50 ps at ss_cold, as group 7
 * negative side
 XUN8     pgate_n8   lo8        vdd        vdd   sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58     $ as the positive side
 XDN8     pgate_n8   lo8        ngate_n8   vss   sky130_fd_pr__nfet_01v8  w=1.5  l=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58     $ as the positive side
 XTN8     ngate_n8   pgate_p8   pgate_n8   vdd   sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58     $ as the positive side
 XFN8     ngate_n8   pgate_p8   vss        vss   sky130_fd_pr__nfet_01v8  w=3    l=0.15  ad=0.87  as=0.87  pd=6.58  ps=6.58     $ as the positive side
-XRN8     bn8        pgate_n8   vref       vref  sky130_fd_pr__pfet_01v8  w=4    l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58     $ as the positive side
-XGN8     bn8        ngate_n8   vss        vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42     $ as the positive side
+XRN8     bn8        pgate_n8   vref       vref  sky130_fd_pr__pfet_01v8  w=9    l=0.15  ad=2.61  as=2.61  pd=18.58 ps=18.58    $ as the positive side
+XGN8     bn8        ngate_n8   vss        vss   sky130_fd_pr__nfet_01v8  w=0.8  l=0.15  ad=0.232 as=0.232 pd=2.18  ps=2.18     $ as the positive side
 
 * -------------------------------------------------------------- group 9, 1 unit
 * positive side
@@ -162,26 +162,26 @@ XUP9     pgate_p9   hi9        vdd        vdd   sky130_fd_pr__pfet_01v8  w=2    
 XDP9     pgate_p9   hi9        ngate_p9   vss   sky130_fd_pr__nfet_01v8  w=1.5  l=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58     $ as group 0
 XTP9     ngate_p9   pgate_n9   pgate_p9   vdd   sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58     $ as group 0
 XFP9     ngate_p9   pgate_n9   vss        vss   sky130_fd_pr__nfet_01v8  w=3    l=0.15  ad=0.87  as=0.87  pd=6.58  ps=6.58     $ as group 0
-XRP9     bp9        pgate_p9   vref       vref  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58     $ 2 um a unit
-XGP9     bp9        ngate_p9   vss        vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42     $ minimum width
+XRP9     bp9        pgate_p9   vref       vref  sky130_fd_pr__pfet_01v8  w=6    l=0.15  ad=1.74  as=1.74  pd=12.58 ps=12.58    $ 48 ps into 26 fF at ss_cold, as group 7
+XGP9     bp9        ngate_p9   vss        vss   sky130_fd_pr__nfet_01v8  w=0.6  l=0.15  ad=0.174 as=0.174 pd=1.78  ps=1.78     $ 34 ps at ss_cold, as group 7
 * negative side
 XUN9     pgate_n9   lo9        vdd        vdd   sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58     $ as the positive side
 XDN9     pgate_n9   lo9        ngate_n9   vss   sky130_fd_pr__nfet_01v8  w=1.5  l=0.15  ad=0.435 as=0.435 pd=3.58  ps=3.58     $ as the positive side
 XTN9     ngate_n9   pgate_p9   pgate_n9   vdd   sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58     $ as the positive side
 XFN9     ngate_n9   pgate_p9   vss        vss   sky130_fd_pr__nfet_01v8  w=3    l=0.15  ad=0.87  as=0.87  pd=6.58  ps=6.58     $ as the positive side
-XRN9     bn9        pgate_n9   vref       vref  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58     $ as the positive side
-XGN9     bn9        ngate_n9   vss        vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42     $ as the positive side
+XRN9     bn9        pgate_n9   vref       vref  sky130_fd_pr__pfet_01v8  w=6    l=0.15  ad=1.74  as=1.74  pd=12.58 ps=12.58    $ as the positive side
+XGN9     bn9        ngate_n9   vss        vss   sky130_fd_pr__nfet_01v8  w=0.6  l=0.15  ad=0.174 as=0.174 pd=1.78  ps=1.78     $ as the positive side
 
 * ------------------------------------------------------------------- dummy unit
 * The switch that never conducts on each side is kept, held off, so that the
 * dummy's bottom-plate junctions match those of group 9.
-XIDP     dum_b      dum        vdd        vdd   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26     $ twice the NMOS, drives one 2 um gate
+XIDP     dum_b      dum        vdd        vdd   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26     $ twice the NMOS, holds one 6 um gate
 XIDN     dum_b      dum        vss        vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42     $ minimum width
 * positive side
-XRP10    bp10       vdd        vref       vref  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58     $ as group 9, held off
-XGP10    bp10       dum        vss        vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42     $ as group 9
+XRP10    bp10       vdd        vref       vref  sky130_fd_pr__pfet_01v8  w=6    l=0.15  ad=1.74  as=1.74  pd=12.58 ps=12.58    $ as group 9, held off
+XGP10    bp10       dum        vss        vss   sky130_fd_pr__nfet_01v8  w=0.6  l=0.15  ad=0.174 as=0.174 pd=1.78  ps=1.78     $ as group 9
 * negative side
-XRN10    bn10       dum_b      vref       vref  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58     $ as group 9
-XGN10    bn10       vss        vss        vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42     $ as group 9, held off
+XRN10    bn10       dum_b      vref       vref  sky130_fd_pr__pfet_01v8  w=6    l=0.15  ad=1.74  as=1.74  pd=12.58 ps=12.58    $ as group 9
+XGN10    bn10       vss        vss        vss   sky130_fd_pr__nfet_01v8  w=0.6  l=0.15  ad=0.174 as=0.174 pd=1.78  ps=1.78     $ as group 9, held off
 
 .ends cdac_drive

@@ -45,29 +45,34 @@ CG2A  gate_dac      vss          21f
 CG2B  gate_flash    vss          21f
 
 * --------------------------------------------------- switches to the DAC groups
-* Each width is its plate's capacitance over 13.8 fF/um, so that with its own
-* drain junction every plate lags vin by the same RC. The plate figures were
-* measured at tt in tracking (units, bus, driver junctions, and for the flash
-* plates the comparator's tap switches and the plate wire).
-XD0   d0            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=9.45 l=0.15 ad=2.7405 as=2.7405 pd=19.48 ps=19.48        $ 8 units, 130 fF
-XD1   d1            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=9.8 l=0.15 ad=2.842 as=2.842 pd=20.18 ps=20.18           $ 8 units, 135 fF
-XD2   d2            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=9.85 l=0.15 ad=2.8565 as=2.8565 pd=20.28 ps=20.28        $ 8 units, 136 fF
-XD3   d3            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=9.85 l=0.15 ad=2.8565 as=2.8565 pd=20.28 ps=20.28        $ 8 units, 136 fF
-XD4   d4            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=9.9 l=0.15 ad=2.871 as=2.871 pd=20.38 ps=20.38           $ 8 units, 137 fF
-XD5   d5            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=9.85 l=0.15 ad=2.8565 as=2.8565 pd=20.28 ps=20.28        $ 8 units, 136 fF
-XD6   d6            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58                $ 8 units, 138 fF
-XD7   d7            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58           $ 4 units, 90 fF
-XD8   d8            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=4.75 l=0.15 ad=1.3775 as=1.3775 pd=10.08 ps=10.08        $ 2 units, 66 fF
-XD9   d9            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98             $ 1 unit, 44 fF
-XD10  d10           gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98             $ dummy unit, 44 fF
+* Each width makes its plate lag vin by the same RC in tracking. The widths
+* were set by the lags that the sampler bench read at tt on the extracted
+* array, with its short buses and the drive's LSB switches (note 'DAC
+* bottom-plate buses'). The figure beside each width is that width times
+* 13.8 fF/um: the plate's capacitance in tracking (units, bus, driver
+* junctions) that the width serves.
+XD0   d0            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=10.7 l=0.15 ad=3.103 as=3.103 pd=21.98 ps=21.98              $ 8 units, 148 fF
+XD1   d1            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=10.1 l=0.15 ad=2.929 as=2.929 pd=20.78 ps=20.78              $ 8 units, 139 fF
+XD2   d2            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=9.8 l=0.15 ad=2.842 as=2.842 pd=20.18 ps=20.18               $ 8 units, 135 fF
+XD3   d3            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=9.8 l=0.15 ad=2.842 as=2.842 pd=20.18 ps=20.18               $ 8 units, 135 fF
+XD4   d4            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=9.85 l=0.15 ad=2.8565 as=2.8565 pd=20.28 ps=20.28            $ 8 units, 136 fF
+XD5   d5            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=9.85 l=0.15 ad=2.8565 as=2.8565 pd=20.28 ps=20.28            $ 8 units, 136 fF
+XD6   d6            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=9.95 l=0.15 ad=2.8855 as=2.8855 pd=20.48 ps=20.48            $ 8 units, 137 fF
+XD7   d7            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=5.45 l=0.15 ad=1.5805 as=1.5805 pd=11.48 ps=11.48            $ 4 units, 75 fF
+XD8   d8            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=3.15 l=0.15 ad=0.9135 as=0.9135 pd=6.88 ps=6.88              $ 2 units, 43 fF
+XD9   d9            gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=1.82 l=0.15 ad=0.5278 as=0.5278 pd=4.22 ps=4.22              $ 1 unit, 25 fF
+XD10  d10           gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w=1.96 l=0.15 ad=0.5684 as=0.5684 pd=4.5 ps=4.5                $ dummy unit, 27 fF
 
 * -------------------------------------------- switches to the flash comparators
-XF1   f1            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=5.9 l=0.15 ad=1.711 as=1.711 pd=12.38 ps=12.38           $ 82 fF with 21 fF of wire
-XF2   f2            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58           $ 76 fF with 15 fF of wire
-XF3   f3            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=5.1 l=0.15 ad=1.479 as=1.479 pd=10.78 ps=10.78           $ 71 fF with 10 fF of wire
-XF4   f4            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=5.1 l=0.15 ad=1.479 as=1.479 pd=10.78 ps=10.78           $ 71 fF with 10 fF of wire
-XF5   f5            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=5.1 l=0.15 ad=1.479 as=1.479 pd=10.78 ps=10.78           $ 71 fF with 10 fF of wire
-XF6   f6            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58           $ 76 fF with 15 fF of wire
-XF7   f7            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=5.9 l=0.15 ad=1.711 as=1.711 pd=12.38 ps=12.38           $ 82 fF with 21 fF of wire
+* Every flash plate carries the same 15 um wire (wire_plates), so the seven
+* switches are equal, and their width gives the flash plates the DAC plates'
+* lag in the sampler bench at tt.
+XF1   f1            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=6.7 l=0.15 ad=1.943 as=1.943 pd=13.98 ps=13.98               $ 92 fF with 10 fF of wire
+XF2   f2            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=6.7 l=0.15 ad=1.943 as=1.943 pd=13.98 ps=13.98               $ 92 fF with 10 fF of wire
+XF3   f3            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=6.7 l=0.15 ad=1.943 as=1.943 pd=13.98 ps=13.98               $ 92 fF with 10 fF of wire
+XF4   f4            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=6.7 l=0.15 ad=1.943 as=1.943 pd=13.98 ps=13.98               $ 92 fF with 10 fF of wire
+XF5   f5            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=6.7 l=0.15 ad=1.943 as=1.943 pd=13.98 ps=13.98               $ 92 fF with 10 fF of wire
+XF6   f6            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=6.7 l=0.15 ad=1.943 as=1.943 pd=13.98 ps=13.98               $ 92 fF with 10 fF of wire
+XF7   f7            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=6.7 l=0.15 ad=1.943 as=1.943 pd=13.98 ps=13.98               $ 92 fF with 10 fF of wire
 
 .ends sampler

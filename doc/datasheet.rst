@@ -548,11 +548,11 @@ drawn. The others are estimated from their devices.
         | F1 | F2 | F3 | F4 | F5 | F6 | F7      | adc_ctrl 135 x 90,     |
         | flash_comp 30 x 80 each (x 0..210)    | kit buffers at x = 225 |
      60 +------+---------+---------+------+-----+-----+------------------+
-        | pins | sampler | sampler |clkgen| sar | cdac 104.6 x 51.1      |
+        | pins | sampler | sampler |clkgen| sar | cdac 104.6 x 59.0      |
         | vin  | p and n, mirrored,       | comp| (x 250..355)           |
         |      | x 57..153                |     |                        |
       0 +------+---------+---------+------+-----+------------------------+
-    -45 |           cdac_drive under the array's left end                |
+    -45 |           cdac_drive under the array, each group under its pin |
 
 Each sampler's seven flash switches sit beside their comparators, so the
 flash plates are short stubs and the boosted gate runs along the row. A
@@ -650,17 +650,23 @@ point-symmetric about the array centre. Groups 0 to 6 take column pairs c and
 7 - c of their side. Groups 7, 8, 9 and the dummy unit take the two centre
 columns. A ring of 52 dummy units with both plates on vss surrounds the
 array. The top plates are met4 straps over each column, joined by met5 buses.
-Every bottom-plate net is a met3 bus along the bottom edge, with its pin at
-the left end. The cell is 104.6 um by 51.1 um.
+Each group's units join on a met2 track in each of its columns, which runs
+only up to the group's highest unit there, and the tracks of a group join on
+a met3 bus below the array that runs only as far as they do. A met4 drop
+takes each bus to its pin on the bottom edge, so the drive's switches sit
+under their group. No two neighbouring buses, and no two tracks 0.14 um
+apart, move against each other in the same step (note "DAC bottom-plate
+buses"). The cell is 104.6 um by 59.0 um.
 
 .. image:: cdac_layout.png
    :alt: Drawn DAC array
 
 The extracted capacitances below come from one Magic extraction of the array
 (``signoff extract signoff/cdac.toml cdac``, capacitance only). The wiring
-from a top plate to every net but its own bottom plates is 30.0 fF on top_p
-and 28.9 fF on top_n, and the wiring from a top plate to its own bottom
-plates adds 50.9 fF (P) and 51.6 fF (N) to the array.
+from a top plate to every net but its own bottom plates is 30.1 fF on top_p
+and 29.0 fF on top_n, and the wiring from a top plate to its own bottom
+plates adds 50.8 fF (P) and 51.6 fF (N) to the array. Each bottom-plate
+figure counts every coupling of the net, to neighbouring bottom plates too.
 
 .. list-table::
    :header-rows: 1
@@ -670,19 +676,19 @@ plates adds 50.9 fF (P) and 51.6 fF (N) to the array.
      - Extracted bottom-plate wiring (fF, P / N side)
    * - bp0 to bp6, bn0 to bn6
      - 8 each
-     - 47.3 to 54.6 / 54.6 to 58.1
+     - 34.4 to 41.7 / 33.6 to 40.6
    * - bp7, bn7
      - 4
-     - 47.9 / 51.0
+     - 27.0 / 30.5
    * - bp8, bn8
      - 2
-     - 44.8 / 47.5
+     - 21.9 / 23.9
    * - bp9, bn9
      - 1
-     - 33.8 / 34.7
+     - 10.7 / 10.5
    * - bp10, bn10 (dummy unit)
      - 1
-     - 33.8 / 27.8
+     - 11.4 / 10.7
 
 The array's own configuration (``signoff/cdac.toml``, kind analog) requires
 zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS

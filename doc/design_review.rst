@@ -11,7 +11,9 @@ is covered by a unit test or a bench of this repository. Identifiers R1 to R11
 are kept for reference. A second review of the plan, by reading, added the
 cases S1 and S2 (section 2). The review of the first whole circuit gave F1 to
 F12 (section 3), and a reading of the plan as changed for them gave G1 to G5
-(section 4).
+(section 4). The review of the corners, model and logic work gave H1 to H10,
+and a reading of the plan as changed for them J1 to J4 (section 5). Most of
+those are not covered yet, and their rows say so.
 
 The table lists each finding with its severity, its fix and its coverage.
 
@@ -339,3 +341,134 @@ are listed below.
      - phi_se and vcm_t are distributed RC lines on met3, each comparator
        tapping its own place.
      - held row
+
+5 Findings on the corners, model and logic work
+===============================================
+
+The work after the first cut was reviewed once it had landed, and the plan
+as changed for its findings H1 to H10 was read again (J1 to J4). Only H4 is
+covered so far. The other rows say what exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - serious
+     - The residual, DNL and missing-code rows print a figure for 1 of their
+       12 corner-and-sample runs in CI, and the record for 1 of 3 corners,
+       because a fixture trim costs 100 to 120 CPU-minutes.
+     - A windowed code search after the code-16 search, a residual search
+       over plus and minus 4 mV, and a trim structure chosen by a measured
+       pass.
+     - Not covered yet. CI trims sample 1 at tt, and the residual, dnl,
+       missing_codes and record rows stand in ``signoff/pending``.
+   * - H2
+     - serious
+     - A trim deck cut down from the fixture draws other mismatch than the
+       fixture, and decks of one structure would give every flash comparator
+       of a sample the same draw.
+     - Each deck sets its own seed from the sample's seed and the
+       comparator's number.
+     - Not covered yet. No cut-down trim deck exists, and the fixture draws a
+       sample as one deck.
+   * - H3
+     - serious
+     - A deck with guessed loads in place of the left-out blocks measured
+       vcm_t 20 to 40 mV higher than the fixture and tapc 0.3 ns later.
+     - Shared nets keep their real loads, and the agree bench bisects all
+       seven flash boundaries at the trimmed codes, with a 1 mV row.
+     - Not covered yet. No cut-down deck exists, and the agree bench bisects
+       three transitions at code 16.
+   * - H4
+     - serious
+     - At ss_cold the drawn array settled in 1547 ps against 900, from
+       full-width bottom-plate buses of 30 to 40 fF a net behind small vref
+       switches.
+     - Buses only as long as their group's units, no neighbours that swing
+       against each other in one step, the drive's LSB switches and the
+       sampler's switches sized to the drawn plates.
+     - dac_settle row at every corner on the extracted array (708 ps at
+       ss_cold in ``signoff sim``, commit of note "DAC bottom-plate buses");
+       the four crossings in the crossed-corner note, section 6. The record
+       at ss_cold has not run on this design.
+   * - H5
+     - serious
+     - A sweep pass split into two transients read other codes than the whole
+       pass, and vcm_t was still rising about 0.25 mV a frame ten frames
+       after the operating point.
+     - The wake-up of vcm_t and the taps measured from the operating point
+       and from a supply step at every corner, and every search in a fresh
+       transient started settled.
+     - Not covered yet.
+   * - H6
+     - moderate
+     - The trim step of comparator 6 at ss_cold sample 3 read 1.0 mV, which
+       resolution cannot account for.
+     - A bench that reads every comparator's step over its whole range, and
+       steps from searches at least four codes apart.
+     - Not covered yet. ``trim_step_flash`` in ``signoff/pending``.
+   * - H7
+     - moderate
+     - Documents claim coverage that CI does not give, and chip.fixture_trim,
+       record.analyse and post.py have no unit tests.
+     - Every cited run exists and is named by commit, and the measurement
+       functions get tests with known answers.
+     - Partly. Rows from H1 on name what exists and what does not. The rows
+       of sections 1 to 4 were not read again against CI, and the three
+       functions have no unit tests yet.
+   * - H8
+     - moderate
+     - A newcomer's ``make run`` takes about an hour, and CI would need about
+       six hours on a two-core machine.
+     - Cheap trims, ``make run`` in 20 minutes or less on eight cores.
+     - Not covered yet.
+   * - H9
+     - serious
+     - A note measured 14.5 to 15.9 mV of decision memory in the flash
+       comparator. This review measured 0.05 mV or less on the present design
+       at reltol 1e-5.
+     - The memory rows at every corner, at a tolerance that resolves them.
+     - Not covered yet. No memory_flash or memory_sar bench exists.
+   * - H10
+     - serious
+     - At the benches' reltol 1e-4 two code-16 searches that differ only in
+       their start ended 1.2 mV apart.
+     - Every row whose bar is 2 mV or less runs at a tolerance whose own band
+       is a fifth of the bar or less.
+     - Not covered yet. No bench has its band measured.
+   * - J1
+     - serious
+     - Decks of one comparator each must keep the tap partner, so they cost
+       more than the plan priced, and a sample's trim comes to 39 to 81
+       CPU-minutes.
+     - Costs priced again, with frames as the first lever and the structure
+       chosen by a measured pass.
+     - Not covered yet.
+   * - J2
+     - serious
+     - At CI's load the runs with no trim alone take more than a two-core
+       machine holds within CI's 120 minutes.
+     - Stated as an open item of the project, and a CI over 105 minutes on
+       eight cores is not submitted.
+     - Not covered yet. The README gives the CI time on eight cores only.
+   * - J3
+     - serious
+     - The windowed search's safeguard was false: the codes beside a crossing
+       bracket the target, so a small residual does not show a wrong window.
+     - A pick whose searched residual contradicts its window is refused, and
+       the full sweep stays as a make target.
+     - Not covered yet. No windowed search exists, and the trim uses the full
+       sweep.
+   * - J4
+     - serious
+     - A match row of code-16 thresholds to 0.5 mV cannot hold, and code 16
+       injects no net trim charge.
+     - The agree bench's seven boundaries at the trimmed codes to 1/8 mV,
+       with a 1 mV row.
+     - Not covered yet. No agree_mv row exists.

@@ -78,29 +78,108 @@ proc place_unit {k r} {
     rect m3 [expr {$x + $plate_generated}] [expr {$y - $plate_half}] [expr {$x + $plate_right}] [expr {$y + $plate_half}]
 }
 
-# ---------------------------------------------------------------- bottom-plate buses
+# ---------------------------------------------------------------- edges
 set left_edge  [expr {-$pitch_x + $plate_left}]
 set right_edge [expr {$columns * $pitch_x + $plate_right}]
-set bus_top  -6.00
-set bus_pitch 0.70
-set bus_width 0.40
-set nets {}
-foreach side {p n} {
-    for {set g 0} {$g <= 10} {incr g} {
-        lappend nets b$side$g
-    }
-}
+
+# ---------------------------------------------------------------- bottom-plate buses
+# Each group's units join on a met2 track a column, and the tracks of a
+# group on one met3 bus below the array. A bus runs only as far as its
+# group's tracks, because a full-width bus added 30 to 40 fF to every net,
+# two to three times the plate of the smallest groups (note 'DAC bottom-plate
+# buses'). A met4 drop from each bus carries it to its pin on the bottom
+# edge, where the drive's switches sit below their group.
+#
+# Bus rows, top to bottom. No two neighbours swing against each other in
+# one step: bp_g and bn_g always move apart, groups 7 and 8 of a side at c3,
+# groups 8 and 9 at c4; groups 0 to 6 move only at c2, and the dummies
+# (10) never.
+set nets {bp0 bp1 bp2 bp3 bp4 bp5 bp10 bn0 bn1 bn2 bn3 bn4 bn5 bn10 bp6 bp9 bn8 bp7 bn9 bp8 bn7 bn6}
+set bus_top   -6.00
+set bus_pitch  1.00
+set bus_width  0.40
+set drop_width 0.40
+set pad_half   0.30
+set drop_pitch 1.00
+set bus_bottom [expr {$bus_top - [llength $nets] * $bus_pitch}]
+set pin_y      [expr {$bus_bottom - 1.00}]
+
 proc bus_centre {net} {
     global nets bus_top bus_pitch bus_width
     return [expr {$bus_top - [lsearch $nets $net] * $bus_pitch - $bus_width / 2.0}]
 }
 
-# One met3 bus a net below the ring, with its pin at the left edge. The
-# buses go in first because the vias must be painted over them.
+# Track slot of each group within a column. Two-group columns take slots
+# 1.5 um apart; in the centre columns the tracks at 0.14 um spacing pair
+# groups that never move in the same step (6 with 8, 7 with 9 or 10).
+array set slot_of {0 0.55 1 2.05 2 0.55 3 2.05 4 0.55 5 2.05 6 0.55 7 2.05 8 0.97 9 2.47 10 2.47}
+
+# First pass: the tracks of every net, as x, the highest row the group
+# occupies in that column, and the physical column.
+set logical(p) 0
+set logical(n) 0
+for {set k 0} {$k < $columns} {incr k} {
+    set side [lindex $sides $k]
+    set c $logical($side)
+    incr logical($side)
+    set column_side($k) $side
+    for {set r 0} {$r < $rows} {incr r} {
+        set g [group_of $c $r]
+        set top($k,$g) $r
+        set key b$side$g
+        if {![info exists seen($k,$g)]} {
+            set seen($k,$g) 1
+            lappend tracks($key) [list [expr {$k * $pitch_x + $slot_of($g)}] $k $g]
+        }
+    }
+}
+
+# Drops: each as near its bus's centre as the drops already placed and the
+# bus's own via2 landings allow, nets taken bottom row first.
+set placed {}
+foreach net [lreverse $nets] {
+    set xs {}
+    foreach t $tracks($net) {
+        lappend xs [lindex $t 0]
+    }
+    set lo [tcl::mathfunc::min {*}$xs]
+    set hi [tcl::mathfunc::max {*}$xs]
+    set centre [expr {($lo + $hi) / 2.0}]
+    for {set i 0} {$i < 200} {incr i} {
+        set offset [expr {(($i + 1) / 2) * 0.5 * ($i % 2 ? 1 : -1)}]
+        set x [expr {$centre + $offset}]
+        set clear 1
+        foreach other $placed {
+            if {abs($x - $other) < $drop_pitch} {
+                set clear 0
+            }
+        }
+        foreach other $xs {
+            if {abs($x - $other) < 0.60} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            break
+        }
+    }
+    set drop($net) $x
+    lappend placed $x
+    set span_lo($net) [expr {min($lo, $x) - $pad_half}]
+    set span_hi($net) [expr {max($hi, $x) + $pad_half}]
+}
+
+# The buses, drops and pins go in first because the vias must be painted
+# over them.
 foreach net $nets {
     set y [bus_centre $net]
-    rect m3 $left_edge [expr {$y - $bus_width / 2.0}] $right_edge [expr {$y + $bus_width / 2.0}]
-    pin $net m3 $left_edge [expr {$y - $bus_width / 2.0}] [expr {$left_edge + 1.0}] [expr {$y + $bus_width / 2.0}]
+    set x $drop($net)
+    rect m3 $span_lo($net) [expr {$y - $bus_width / 2.0}] $span_hi($net) [expr {$y + $bus_width / 2.0}]
+    rect m3 [expr {$x - $pad_half}] [expr {$y - $pad_half}] [expr {$x + $pad_half}] [expr {$y + $pad_half}]
+    rect m4 [expr {$x - $pad_half}] [expr {$y - $pad_half}] [expr {$x + $pad_half}] [expr {$y + $pad_half}]
+    rect m4 [expr {$x - $drop_width / 2.0}] $pin_y [expr {$x + $drop_width / 2.0}] $y
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    pin $net m4 [expr {$x - $drop_width / 2.0}] $pin_y [expr {$x + $drop_width / 2.0}] [expr {$pin_y + 0.60}]
 }
 
 # ---------------------------------------------------------------- active array
@@ -112,22 +191,20 @@ for {set k 0} {$k < $columns} {incr k} {
     incr logical($side)
     set x [expr {$k * $pitch_x}]
 
-    # groups of this column, one met2 track each
-    set groups {}
-    for {set r 0} {$r < $rows} {incr r} {
-        set g [group_of $c $r]
-        if {[lsearch $groups $g] < 0} {
-            lappend groups $g
+    # one met2 track a group, from its bus up to the group's highest unit
+    # in this column
+    foreach net [list b${side}0 b${side}1 b${side}2 b${side}3 b${side}4 b${side}5 b${side}6 b${side}7 b${side}8 b${side}9 b${side}10] {
+        foreach t $tracks($net) {
+            lassign $t tx tk g
+            if {$tk != $k} {
+                continue
+            }
+            set by [bus_centre $net]
+            set top_y [expr {$top($k,$g) * $pitch_y + 0.30}]
+            rect m2 [expr {$tx - 0.14}] [expr {$by - 0.20}] [expr {$tx + 0.14}] $top_y
+            rect via2 [expr {$tx - 0.14}] [expr {$by - 0.14}] [expr {$tx + 0.14}] [expr {$by + 0.14}]
+            set track($g) $tx
         }
-    }
-    set groups [lsort -integer $groups]
-    set top_y [expr {($rows - 1) * $pitch_y + 0.30}]
-    foreach g $groups slot [lrange $slots 0 [expr {[llength $groups] - 1}]] {
-        set tx [expr {$x + $slot}]
-        set by [bus_centre b$side$g]
-        rect m2 [expr {$tx - 0.14}] [expr {$by - 0.20}] [expr {$tx + 0.14}] $top_y
-        rect via2 [expr {$tx - 0.14}] [expr {$by - 0.14}] [expr {$tx + 0.14}] [expr {$by + 0.14}]
-        set track($g) $tx
     }
 
     for {set r 0} {$r < $rows} {incr r} {
@@ -140,7 +217,6 @@ for {set k 0} {$k < $columns} {incr k} {
     # top-plate strap over the column
     rect m4 [expr {$x + $strap_left}] [expr {-$strap_half}] \
             [expr {$x + $strap_right}] [expr {($rows - 1) * $pitch_y + $strap_half}]
-    set column_side($k) $side
     array unset track
 }
 
