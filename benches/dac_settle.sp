@@ -255,6 +255,7 @@ let overlap_mv = 1000 * overlap_worst
 let float_drift_mv = 1000 * float_drift
 let vref_droop_mv = 1000 * (quiet - lowest)
 let vref_charge_pc = -1e12 * (drawn - ladder * 15.1e-9)
+rusage time
 echo "settle_c2_ps = $&settle_c2_ps"
 echo "settle_c3_ps = $&settle_c3_ps"
 echo "settle_c4_ps = $&settle_c4_ps"

@@ -60,6 +60,7 @@ meas tran before find v(top_p) at=4.9n
 meas tran after find v(top_p) at=14.5n
 let ratio_pct = (0.1 / (after - before) - 1) * 100
 let top_step_mv = 1000 * (after - before)
+rusage time
 echo "top_step_mv = $&top_step_mv"
 echo "ratio_pct = $&ratio_pct"
 .endc

@@ -390,3 +390,75 @@ each.
 +-------------------+----------------+-------------------+---------+--------+
 | trim_ripple_flash | 718            | 671               | 853     | 723    |
 +-------------------+----------------+-------------------+---------+--------+
+
+6 Reruns after the DAC bus and drive change
+===========================================
+
+The array's bottom-plate buses, the drive's LSB switches and the sampler's
+switches were changed to settle the DAC at ss_cold (note "DAC bottom-plate
+buses"). Every bench that holds one of them was run once more at the four
+crossings, on the design files of commit 74fee42 (schematic with the
+extracted array, nominal devices, ``signoff sim``). The ref_ladder and clkgen
+benches hold none of them and were not run again. dac_settle is now a bench
+of the macro's configuration, so it ran without a copy. The sampler bench
+now gives each flash plate the 10 fF of its wire, so its lags are not
+comparable with those of section 5.
+
++-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
+| Bench             | Figure                     | Bar      | ss_cold_rc_low | ff_hot_low_supply | fs_cold     | sf_hot |
++===================+============================+==========+================+===================+=============+========+
+| sampler           | RC lag, worst (ps)         | 100 max  | 80.9           | 100.03 fail       | 98.9        | 78.3   |
++                   +----------------------------+----------+----------------+-------------------+-------------+--------+
+|                   | RC lag spread (ps)         | 10 max   | 0.72           | 2.26              | 0.61        | 0.50   |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
+| dac_settle        | Settling, worst (ps)       | 900 max  | 654            | 474               | 499         | 435    |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
+| parasitic         | Top-plate parasitic (%)    | 20 max   | 13.69          | 10.68             | 10.81       | 13.40  |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
+| frame             | Wrong codes of four        | 0        | 0              | 0                 | 0           | 0      |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
+| held              | Flash minus SAR (mV)       | 3 max    | 1.29           | 2.33              | 3.01 fail   | 0.27   |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
+| sar_decisions     | c3, c4 against c2 (mV)     | 1 max    | 0.188          | 0.062             | 0.063       | 0.063  |
++                   +----------------------------+----------+----------------+-------------------+-------------+--------+
+|                   | Trim step (mV)             | 2.7 to 4 | 3.015          | 3.103             | 3.103       | 3.015  |
++                   +----------------------------+----------+----------------+-------------------+-------------+--------+
+|                   | Reach down, up (mV)        | 40 min   | 48.3, 45.1     | 49.6, 46.6        | 49.6, 46.6  | 48.3,  |
+|                   |                            |          |                |                   |             | 45.1   |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
+| trim_ripple_sar   | Threshold shift (mV)       | 2 max    | 0.187          | 0.062             | 0.062       | 0.062  |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
+| trim_ripple_flash | Threshold shift (mV)       | 2 max    | 0.376          | 0.380             | 0.375       | 0.125  |
++-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
+
+The DAC now settles within its 0.9 ns at both slow crossings, and the
+sampler's spread is within its 10 ps at every crossing, so neither is listed
+any more. Two misses remain. The held difference at fs_cold is 3.01 mV
+against 3 mV (3.39 mV in section 5), with every flash comparator holding 1.8
+to 3.0 mV below the SAR comparator. At ss_cold_rc_low the flash comparators
+also hold below it, but at ff_hot_low_supply (and at the locked ss_cold,
+1.0 to 2.2 mV) they hold above it. A change of the flash switches, which
+moves every flash comparator's instant the same way at every corner, would
+trade one end for the other, so the miss is listed (crossed_held_fs_cold).
+The sampler's worst lag at ff_hot_low_supply, 100.03 ps against the cycle
+budget's 100 ps, is set by the 50 ohm source and the plates' total
+capacitance, and is listed with the one at the locked ss_cold (sampler_lag).
+The held row at the locked corners read 0.66, 2.20 and 0.76 mV at tt, ss_cold
+and ff_hot in ``signoff sim`` runs of the same design files.
+
+The CPU time of each run, as each bench printed it, is listed below in
+seconds. The block benches took 3 to 25 s each.
+
++-------------------+----------------+-------------------+---------+--------+
+| Bench             | ss_cold_rc_low | ff_hot_low_supply | fs_cold | sf_hot |
++===================+================+===================+=========+========+
+| frame             | 144            | 131               | 146     | 137    |
++-------------------+----------------+-------------------+---------+--------+
+| held              | 117            | 109               | 124     | 110    |
++-------------------+----------------+-------------------+---------+--------+
+| sar_decisions     | 428            | 385               | 429     | 354    |
++-------------------+----------------+-------------------+---------+--------+
+| trim_ripple_sar   | 271            | 217               | 242     | 208    |
++-------------------+----------------+-------------------+---------+--------+
+| trim_ripple_flash | 373            | 348               | 379     | 331    |
++-------------------+----------------+-------------------+---------+--------+

@@ -183,7 +183,7 @@ given codes. The transistor fixture (``benches/fixture.py``) and the
 real-number model (``benches/model.py``) both serve it.
 
 The offsets before and after trim of mismatch sample 1 at tt are listed
-below, from the chip bench in the CI run of commit 5f85c26 (transistor
+below, from the chip bench in the CI run of commit 74fee42 (transistor
 fixture, schematic with the extracted array). The last column gives the code
 that the same procedure picked on the model built from that run's block
 runs, which sees each threshold only through the fixture's two searches and
@@ -202,8 +202,8 @@ the model's comparator noise.
    * - 1
      - -4.50
      - 17
-     - -1.50
-     - 3.00
+     - -0.50
+     - 4.00
      - 17
    * - 2
      - -13.50
@@ -212,10 +212,10 @@ the model's comparator noise.
      - 3.25
      - 20
    * - 3
-     - 4.50
+     - 5.50
      - 14
      - -1.50
-     - 3.00
+     - 3.50
      - 14
    * - 4
      - 13.50
@@ -237,8 +237,8 @@ the model's comparator noise.
      - 11
    * - 7
      - 12.50
-     - 11
-     - -2.50
+     - 12
+     - 0.50
      - 3.00
      - 12
    * - SAR
@@ -302,7 +302,7 @@ against it.
 6 Electrical characteristics
 ============================
 
-The figures below come from the CI run of commit 5f85c26 (``.ci/run`` in a
+The figures below come from the CI run of commit 74fee42 (``.ci/run`` in a
 clean clone, every bench at tt, ss_cold and ff_hot as its row asks, without
 mismatch unless a row names a sample). Transistor figures are from the
 schematic with the DAC array extracted from its drawn layout and the logic's
@@ -339,7 +339,7 @@ means that CI does not run the bench at that corner.
      - 1 code
      - record, transistors
    * - Aperture delay, clock pin to the effective sampling instant (ps)
-     - 127
+     - 128
      - \-
      - \-
      -
@@ -351,7 +351,7 @@ means that CI does not run the bench at that corner.
      - 1 code
      - ripple, transistors
    * - Power at 40 MS/s, ladder and logic included (mW)
-     - 1.245
+     - 1.243
      - \-
      - \-
      - 1.6
@@ -371,21 +371,21 @@ means that CI does not run the bench at that corner.
      -
      - chip, transistors
    * - Trim step, every comparator, sample 1 (mV)
-     - 3.00 to 3.25
+     - 3.00 to 4.00
      - \-
      - \-
      - 2.7 to 4
      - chip, transistors
    * - Largest \|DNL\| after trim, sample 1 (LSB)
-     - 0.110
+     - 0.062
      - \-
      - \-
      - 0.5
      - chip, model
    * - Largest \|DNL\| after trim, nominal devices (LSB)
      - 0.125
+     - 0.094
      - 0.078
-     - 0.093
      - 0.5
      - chip, model
    * - Missing codes after trim, sample 1 and nominal devices
@@ -396,7 +396,7 @@ means that CI does not run the bench at that corner.
      - chip, model
    * - SNDR, 18.33 MHz at -0.5 dBFS after trim (dB)
      - 37.17
-     - 37.19
+     - 37.18
      - 37.17
      - 34
      - chip, model
@@ -413,26 +413,32 @@ means that CI does not run the bench at that corner.
      - 20
      - parasitic, extracted array (without the 10 fF top-plate route to
        the comparator)
+   * - DAC settled to 0.1 LSB after each driver step (ps)
+     - 461
+     - 708
+     - 378
+     - 900
+     - dac_settle, transistors with the extracted array
    * - Flash minus SAR held input at 0.15 V/ns (mV)
-     - 1.21
-     - 1.93
-     - 0.51
+     - 0.66
+     - 2.20
+     - 0.76
      - 3
      - held, transistors
    * - SAR threshold at c3 and c4 against c2 (mV)
+     - 0.06
      - 0.19
-     - 0.06
-     - 0.06
+     - 0.19
      - 1
      - sar_decisions, transistors
    * - Trim change for vdd 25 mV up and down, SAR (mV)
      - 0.06
      - 0.06
-     - 0.06
+     - 0.19
      - 2
      - trim_ripple_sar, transistors
    * - Trim change for vdd 25 mV up and down, flash comparators 1 and 7 (mV)
-     - 0.38
+     - 1.12
      - 0.63
      - 0.38
      - 2
@@ -447,20 +453,22 @@ means that CI does not run the bench at that corner.
 The record and the residual are converted and trimmed at tt only in CI,
 because a fixture trim costs about two CPU-hours (section 5). Runs of the
 chip bench as ``make long_trims`` makes them, on the design of commit
-5f85c26 (bench code of commit db2174a), left residuals of 3.50 mV (tt sample
-2), 3.50 mV (tt sample 3), 3.50 mV (tt sample 4), 3.50 mV (ss_cold sample
-4), 2.50 mV (ff_hot sample 3) and 2.50 mV (ss_cold sample 3), with a
-largest DNL of 0.125, 0.078, 0.078, 0.094 and 0.047 LSB in the first five
-(model) and no missing code. The model part of ss_cold sample 3 stopped on
-the 20-minute limit of its held deck while the run was held at the lowest
-priority beside a CI run. The record converted at ff_hot with
-max_code_error 1 (aperture delay 117 ps). At ss_cold it stopped in its
-aperture step, because the SAR's top plates are still settling when they
-are read (note "SAR top plates still settling at ss_cold"). The record bench
-drives the input from 50 ohm a side, and from 50 ohm a record at ss_cold
-fails the one-code row (section 2). Samples 1 and 2 at ss_cold and ff_hot
-were trimmed on commit 69436c1, before the logic's routed delays (2.50,
-1.50, 2.50 and 2.50 mV).
+5f85c26 (bench code of commit db2174a), before the DAC's bottom-plate buses
+and its drive and sampler switches were changed (note "DAC bottom-plate
+buses"), left residuals of 3.50 mV (tt sample 2), 3.50 mV (tt sample 3),
+3.50 mV (tt sample 4), 3.50 mV (ss_cold sample 4), 2.50 mV (ff_hot sample 3)
+and 2.50 mV (ss_cold sample 3), with a largest DNL of 0.125, 0.078, 0.078,
+0.094 and 0.047 LSB in the first five (model) and no missing code. The model
+part of ss_cold sample 3 stopped on the 20-minute limit of its held deck
+while the run was held at the lowest priority beside a CI run. The record
+converted at ff_hot with max_code_error 1 (aperture delay 117 ps). At
+ss_cold it stopped in its aperture step, because the SAR's top plates were
+still settling when they were read (note "SAR top plates still settling at
+ss_cold"). None of these runs has been repeated on the present design. The
+record bench drives the input from 50 ohm a side, and from 50 ohm a record
+at ss_cold fails the one-code row (section 2). Samples 1 and 2 at ss_cold
+and ff_hot were trimmed on commit 69436c1, before the logic's routed delays
+(2.50, 1.50, 2.50 and 2.50 mV).
 
 The agreement is found to the searches' 0.5 mV: the whole circuit's
 transitions come from a bisection of seven steps, and the model's from the
@@ -490,10 +498,10 @@ its whole range is about 3.1 mV (sar_decisions, codes 0, 16 and 31).
 
 The power bench converts 24 samples at 40 MS/s at tt with the logic as its
 Yosys netlist on the kit's cells, and takes the mean current of each supply
-over whole frames. In the CI run of commit 5f85c26 vdd drew
-0.899 mW (comparators, samplers, clocks, DAC drivers and
-logic) and vref 0.346 mW (the ladder's 169 uA and the DAC's
-charge), 1.245 mW in all (transistors), with the kit cells as schematic
+over whole frames. In the CI run of commit 74fee42 vdd drew
+0.904 mW (comparators, samplers, clocks, DAC drivers and
+logic) and vref 0.339 mW (the ladder's 169 uA and the DAC's
+charge), 1.243 mW in all (transistors), with the kit cells as schematic
 netlists, which carry no junction areas or wiring, so the figure is low;
 routing is not included.
 
@@ -503,8 +511,8 @@ routing is not included.
 The record bench finds each conversion's effective sampling instant from the
 SAR comparator's held top-plate difference and the input's slope in the
 same run, and reports the median delay from the clock pin's half-supply
-crossing. It read 127 ps at tt in the CI run
-of commit 5f85c26 (transistors). Every flash comparator's sampling instant
+crossing. It read 128 ps at tt in the CI run
+of commit 74fee42 (transistors). Every flash comparator's sampling instant
 differs from the SAR's by the held bench's difference divided by its
 0.15 V/ns slope, a few picoseconds (section 9).
 
@@ -528,7 +536,7 @@ close to the 37.4 dB of an ideal 6-bit converter at -0.5 dBFS.
    :alt: Output spectrum of the model after trim at tt
 
 The two plots above come from the chip bench's nominal run at tt in the CI
-run of commit 5f85c26 (model after trim), made by ``benches/plot_model.py``
+run of commit 74fee42 (model after trim), made by ``benches/plot_model.py``
 from the run's model records.
 
 7 Floorplan and wire loads
@@ -662,7 +670,8 @@ buses"). The cell is 104.6 um by 59.0 um.
    :alt: Drawn DAC array
 
 The extracted capacitances below come from one Magic extraction of the array
-(``signoff extract signoff/cdac.toml cdac``, capacitance only). The wiring
+drawn by the script of commit 74fee42 (``signoff extract signoff/cdac.toml
+cdac``, capacitance only). The wiring
 from a top plate to every net but its own bottom plates is 30.1 fF on top_p
 and 29.0 fF on top_n, and the wiring from a top plate to its own bottom
 plates adds 50.8 fF (P) and 51.6 fF (N) to the array. Each bottom-plate
@@ -692,8 +701,8 @@ figure counts every coupling of the net, to neighbouring bottom plates too.
 
 The array's own configuration (``signoff/cdac.toml``, kind analog) requires
 zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS
-match, and the top-plate parasitic of the array alone at every corner. In a
-run of ``signoff run signoff/cdac.toml`` the array alone measured 4.6 %,
+match, and the top-plate parasitic of the array alone at every corner. In
+the CI run of commit 74fee42 the array alone measured 4.6 %,
 3.9 % and 5.6 % at tt, ss_cold and ff_hot (extracted). The row of the
 specification, with the SAR comparator's input stage on the extracted array,
 is judged in the macro's configuration (section 6).
@@ -749,7 +758,7 @@ never shared between benches. The sources are listed below.
 
 The model's parameters at each corner without mismatch are summarised below,
 from the parameter files of the chip bench's nominal runs in the CI run of
-commit 5f85c26. Noise figures are estimates from .noise, not transient
+commit 74fee42. Noise figures are estimates from .noise, not transient
 noise.
 
 .. list-table::
@@ -776,14 +785,14 @@ noise.
    * - Trim steps, codes 16 to 24 (mV a code)
      - 3.12 to 3.25
      - 3.25 to 3.50
-     - 3.00 to 3.00
+     - 2.87 to 3.00
    * - SAR comparator delay at 0.1, 1 and 100 mV (ps)
-     - 723, 700, 606
+     - 719, 696, 606
      - 1024, 995, 811
-     - 583, 564, 495
+     - 583, 564, 496
    * - Time from the SAR fire edge to the register edge, less setup (ps)
      - 2276
-     - 1971
+     - 1972
      - 2342
    * - SAR comparator noise at the ADC input, rms (mV)
      - 0.433
@@ -798,9 +807,9 @@ noise.
      - 0.083
      - 0.124
    * - Flash sampling instants against the SAR's (ps)
-     - -8.1 to -1.8
-     - 4.0 to 12.9
-     - -3.4 to 2.9
+     - -4.4 to 0.0
+     - 6.6 to 14.6
+     - 1.4 to 5.1
 
 The chip bench runs the trim procedure on the model through the same
 interface as on the fixture, with 16 frames a code, then a ramp of 64

@@ -393,10 +393,10 @@ covered so far. The other rows say what exists.
      - Buses only as long as their group's units, no neighbours that swing
        against each other in one step, the drive's LSB switches and the
        sampler's switches sized to the drawn plates.
-     - dac_settle row at every corner on the extracted array (708 ps at
-       ss_cold in ``signoff sim``, commit of note "DAC bottom-plate buses");
-       the four crossings in the crossed-corner note, section 6. The record
-       at ss_cold has not run on this design.
+     - dac_settle row at every corner on the extracted array (461, 708 and
+       378 ps at tt, ss_cold and ff_hot in the CI run of commit 74fee42); the
+       four crossings in the crossed-corner note, section 6. The record at
+       ss_cold has not run in CI on this design.
    * - H5
      - serious
      - A sweep pass split into two transients read other codes than the whole

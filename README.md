@@ -40,7 +40,7 @@ less. From 50 ohm a near-Nyquist record at ss_cold fails the one-code row.
 ## 2 Results
 
 The table below gives every row of the specification and of the project
-with the figure of the CI run of commit 061de3b (`.ci/run` in a clean clone
+with the figure of the CI run of commit 74fee42 (`.ci/run` in a clean clone
 with an empty HOME, at tt, ss_cold and ff_hot as each row asks). Transistor
 figures are from the schematic (junction areas, wire loads from the
 floorplan sketch) with the DAC array extracted from its drawn layout and the
@@ -51,22 +51,23 @@ Rows not met or not run stand in `signoff/pending` with their reasons.
 | Row | Limit | Figure (tt, ss_cold, ff_hot) | Bench | Source |
 |---|---|---|---|---|
 | function_tt, function | 0 wrong codes | 0, 0, 0 | staircase | transistors |
-| record | at most 1 code | 1 at tt (aperture delay 127 ps); not run at ss_cold and ff_hot in CI; fails at ss_cold from 50 ohm a side, as the bench drives the input (section 1) | record | transistors |
+| record | at most 1 code | 1 at tt (aperture delay 128 ps); not run at ss_cold and ff_hot in CI; fails at ss_cold from 50 ohm a side, as the bench drives the input (section 1) | record | transistors |
 | ripple | at most 1 code | 0, 0, 0 | ripple | transistors |
-| power | at most 1.6 mW | 1.245 at tt (vdd 0.899, vref 0.346), with the kit cells as schematic netlists, which carry no junction areas or wiring, so the figure is low; routing is not included | power | transistors, logic as kit cells |
-| residual | at most 9 mV | 2.50 at sample 1, tt (offsets before trim up to 16.5 mV, steps 3.00 to 3.25 mV); the other 11 samples are not trimmed in CI | chip | transistors |
-| dnl | at most 0.5 LSB | 0.110 at sample 1, tt; 0.125, 0.078, 0.093 without mismatch | chip | model |
+| power | at most 1.6 mW | 1.243 at tt (vdd 0.904, vref 0.339), with the kit cells as schematic netlists, which carry no junction areas or wiring, so the figure is low; routing is not included | power | transistors, logic as kit cells |
+| residual | at most 9 mV | 2.50 at sample 1, tt (offsets before trim up to 16.5 mV, steps 3.00 to 4.00 mV); the other 11 samples are not trimmed in CI | chip | transistors |
+| dnl | at most 0.5 LSB | 0.062 at sample 1, tt; 0.125, 0.094, 0.078 without mismatch | chip | model |
 | missing_codes | 0 | 0 at sample 1, tt; 0, 0, 0 without mismatch | chip | model |
-| sndr (stretch 36 dB) | at least 34 dB | 37.17, 37.19, 37.17 | chip | model, noise estimated from .noise |
+| sndr (stretch 36 dB) | at least 34 dB | 37.17, 37.18, 37.17 | chip | model, noise estimated from .noise |
 | agreement | at most 0.25 LSB | 0.0001 at tt (found to 0.5 mV, 0.013 LSB) | agree | model against transistors |
 | dac_parasitic | at most 20 % | 12.0, 10.8, 13.5 (without the 10 fF top-plate route to the comparator) | parasitic | extracted array, schematic SAR comparator |
 | logic_bench, logic_reset | 0, 0 | 0 failures in 6639 checks, 0 unknown outputs | logic | model and RTL in Icarus |
 | flow rows | 0 violations, slack at least 0, 5 ns, 5 % | 0 violations, setup 0.042 ns, hold 0.127 ns, 5.0 ns, 5 % | flow | routed and extracted adc_ctrl |
 | frame (project) | 0 wrong codes | 0 at tt | frame | transistors |
-| held (project) | at most 3 mV | 1.21, 1.93, 0.51 | held | transistors |
-| sar_decisions (project) | at most 1 mV | 0.19, 0.06, 0.06 | sar_decisions | transistors |
-| trim_ripple_sar (project) | at most 2 mV | 0.06, 0.06, 0.06 | trim_ripple_sar | transistors |
-| trim_ripple_flash (project) | at most 2 mV | 0.38, 0.63, 0.38 | trim_ripple_flash | transistors |
+| held (project) | at most 3 mV | 0.66, 2.20, 0.76 | held | transistors |
+| dac_settle (project) | at most 900 ps | 461, 708, 378 | dac_settle | transistors, extracted array |
+| sar_decisions (project) | at most 1 mV | 0.06, 0.19, 0.19 | sar_decisions | transistors |
+| trim_ripple_sar (project) | at most 2 mV | 0.06, 0.06, 0.19 | trim_ripple_sar | transistors |
+| trim_ripple_flash (project) | at most 2 mV | 1.12, 0.63, 0.38 | trim_ripple_flash | transistors |
 | model_ramp (project) | 0 wrong codes | 0 at tt | model_ramp | model, SAR delay from transistors |
 
 A fixture trim costs about two CPU-hours, so CI trims one mismatch sample
@@ -75,7 +76,9 @@ and converts the record at tt only. `make long_trims` runs the rest through
 that kind on the design of commit 5f85c26: the chip bench with
 `FOREFLASH_TRIM_ALL=1` on that CI run's header and netlist of each sample,
 with the bench code of commit db2174a (schematic, extracted array, routed
-logic delays). Residual, offsets and steps are transistor figures, and DNL
+logic delays). That design had the DAC's full-width bottom-plate buses and
+the earlier drive and sampler switches (note "DAC bottom-plate buses"), and
+these runs have not been repeated on the present design. Residual, offsets and steps are transistor figures, and DNL
 and missing codes come from the model built in the same run.
 
 | Run | Residual (mV) | Largest offset before trim (mV) | Trim steps (mV) | DNL (model, LSB) | Missing codes (model) |
@@ -89,8 +92,10 @@ and missing codes come from the model built in the same run.
 
 The record converted at ff_hot with max_code_error 1 (aperture delay
 117 ps). At ss_cold it converted and then stopped in its aperture step,
-because the SAR's top plates are still settling when they are read (note
-"SAR top plates still settling at ss_cold"), so it gave no figure. Samples
+because the SAR's top plates were still settling when they were read (note
+"SAR top plates still settling at ss_cold"), so it gave no figure. The
+array and drive of commit 74fee42 settle within the dac_settle row at every
+corner. Samples
 1 and 2 at ss_cold and ff_hot were trimmed on commit 69436c1, before the
 routed logic delays (2.50, 1.50, 2.50 and 2.50 mV), and ff_hot sample 4 has
 not been trimmed. The step of 1.00 mV at ss_cold sample 3 is comparator 6
