@@ -398,11 +398,12 @@ The array's bottom-plate buses, the drive's LSB switches and the sampler's
 switches were changed to settle the DAC at ss_cold (note "DAC bottom-plate
 buses"). Every bench that holds one of them was run once more at the four
 crossings, on the design files of commit 74fee42 (schematic with the
-extracted array, nominal devices, ``signoff sim``). The ref_ladder and clkgen
-benches hold none of them and were not run again. dac_settle is now a bench
-of the macro's configuration, so it ran without a copy. The sampler bench
-now gives each flash plate the 10 fF of its wire, so its lags are not
-comparable with those of section 5.
+extracted array, nominal devices, ``signoff sim``). The ref_ladder and
+clkgen benches hold none of them and were not run again. dac_settle is now a
+bench of the macro's configuration, so it ran without a copy, and the
+sampler bench ran from a copy as in section 1. The sampler bench now gives
+each flash plate the 10 fF of its wire, so its lags are not comparable with
+those of section 5.
 
 +-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
 | Bench             | Figure                     | Bar      | ss_cold_rc_low | ff_hot_low_supply | fs_cold     | sf_hot |

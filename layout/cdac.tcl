@@ -114,8 +114,8 @@ proc bus_centre {net} {
 # groups that never move in the same step (6 with 8, 7 with 9 or 10).
 array set slot_of {0 0.55 1 2.05 2 0.55 3 2.05 4 0.55 5 2.05 6 0.55 7 2.05 8 0.97 9 2.47 10 2.47}
 
-# First pass: the tracks of every net, as x, the highest row the group
-# occupies in that column, and the physical column.
+# First pass: the tracks of every net (x, column and group), and the
+# highest row of each group in each column.
 set logical(p) 0
 set logical(n) 0
 for {set k 0} {$k < $columns} {incr k} {
@@ -162,6 +162,9 @@ foreach net [lreverse $nets] {
         if {$clear} {
             break
         }
+    }
+    if {!$clear} {
+        error "no room for the drop of $net"
     }
     set drop($net) $x
     lappend placed $x

@@ -92,5 +92,11 @@ read at tt on the new array (group 9 from 3.2 to 1.82 um, group 8 from 4.75
 to 3.15 um, group 7 from 6.5 to 5.45 um). Every flash plate carries the same
 15 um wire, so the seven flash switches are now equal, at 6.7 um, and the
 sampler bench gives each flash plate that wire's 10 fF, which it had left
-out. The spread of the 18 lags fell from 5.5 ps at tt and 10.8 ps at
-ff_hot_low_supply to 0.3 to 2.3 ps at the three corners and four crossings.
+out. With the old widths on the new array and drive, the 18 lags spread
+over 5.5 ps at tt (10.8 ps at ff_hot_low_supply on the earlier design,
+crossed-corner note section 5). With the new widths they spread over 0.3 to
+2.3 ps at the three corners and four crossings. The worst lag is set by the
+50 ohm source and the plates' total capacitance, not by the switches: it
+reads 100.1 ps at ss_cold against the cycle budget's 100 ps, and every
+switch made 12 % wider moved it by +0.06 ps (sampler_lag in the pending
+list).
