@@ -65,14 +65,17 @@ XD10  d10           gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w
 
 * -------------------------------------------- switches to the flash comparators
 * Every flash plate carries the same 15 um wire (wire_plates), so the seven
-* switches are equal, and their width gives the flash plates the DAC plates'
-* lag in the sampler bench at tt.
-XF1   f1            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=6.7 l=0.15 ad=1.943 as=1.943 pd=13.98 ps=13.98               $ 92 fF with 10 fF of wire
-XF2   f2            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=6.7 l=0.15 ad=1.943 as=1.943 pd=13.98 ps=13.98               $ 92 fF with 10 fF of wire
-XF3   f3            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=6.7 l=0.15 ad=1.943 as=1.943 pd=13.98 ps=13.98               $ 92 fF with 10 fF of wire
-XF4   f4            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=6.7 l=0.15 ad=1.943 as=1.943 pd=13.98 ps=13.98               $ 92 fF with 10 fF of wire
-XF5   f5            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=6.7 l=0.15 ad=1.943 as=1.943 pd=13.98 ps=13.98               $ 92 fF with 10 fF of wire
-XF6   f6            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=6.7 l=0.15 ad=1.943 as=1.943 pd=13.98 ps=13.98               $ 92 fF with 10 fF of wire
-XF7   f7            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=6.7 l=0.15 ad=1.943 as=1.943 pd=13.98 ps=13.98               $ 92 fF with 10 fF of wire
+* switches are equal. At 6.7 um the flash plates lagged as the DAC plates do
+* in the sampler bench, but the held bench read the flash comparators 3.0 mV
+* below the SAR at fs_cold and 2.3 mV above it at ff_hot_low_supply. At 8 um
+* they lag 1.6 ps less at tt, which centres that difference over the corners
+* and crossings (-2.8 to 2.6 mV).
+XF1   f1            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                   $ equal plates, width from the held bench
+XF2   f2            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                   $ equal plates, width from the held bench
+XF3   f3            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                   $ equal plates, width from the held bench
+XF4   f4            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                   $ equal plates, width from the held bench
+XF5   f5            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                   $ equal plates, width from the held bench
+XF6   f6            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                   $ equal plates, width from the held bench
+XF7   f7            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                   $ equal plates, width from the held bench
 
 .ends sampler
