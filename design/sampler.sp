@@ -69,7 +69,7 @@ XD10  d10           gate_dac   vin         vss        sky130_fd_pr__nfet_01v8  w
 * in the sampler bench, but the held bench read the flash comparators 3.0 mV
 * below the SAR at fs_cold and 2.3 mV above it at ff_hot_low_supply. At 8 um
 * they lag 1.6 ps less at tt, which centres that difference over the corners
-* and crossings (-2.8 to 2.6 mV).
+* and crossings (-2.8 to 2.7 mV).
 XF1   f1            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                   $ equal plates, width from the held bench
 XF2   f2            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                   $ equal plates, width from the held bench
 XF3   f3            gate_flash vin         vss        sky130_fd_pr__nfet_01v8  w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                   $ equal plates, width from the held bench

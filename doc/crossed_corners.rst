@@ -397,20 +397,23 @@ each.
 The array's bottom-plate buses, the drive's LSB switches and the sampler's
 switches were changed to settle the DAC at ss_cold (note "DAC bottom-plate
 buses"). Every bench that holds one of them was run once more at the four
-crossings, on the design files of commit 74fee42 (schematic with the
-extracted array, nominal devices, ``signoff sim``). The ref_ladder and
-clkgen benches hold none of them and were not run again. dac_settle is now a
-bench of the macro's configuration, so it ran without a copy, and the
-sampler bench ran from a copy as in section 1. The sampler bench now gives
-each flash plate the 10 fF of its wire, so its lags are not comparable with
-those of section 5.
+crossings (schematic with the extracted array, nominal devices, ``signoff
+sim``), first on the design files of commit 74fee42 and then, after the
+flash sampling switches went from 6.7 to 8 um, on those of commit 8105d18.
+dac_settle and parasitic hold no sampler, so their figures below are from
+the first runs. All others are from the second. The ref_ladder and clkgen
+benches hold none of the changed blocks and were not run again. dac_settle
+is now a bench of the macro's configuration, so it ran without a copy, and
+the sampler bench ran from a copy as in section 1. The sampler bench now
+gives each flash plate the 10 fF of its wire, so its lags are not comparable
+with those of section 5.
 
 +-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
 | Bench             | Figure                     | Bar      | ss_cold_rc_low | ff_hot_low_supply | fs_cold     | sf_hot |
 +===================+============================+==========+================+===================+=============+========+
-| sampler           | RC lag, worst (ps)         | 100 max  | 80.9           | 100.03 fail       | 98.9        | 78.3   |
+| sampler           | RC lag, worst (ps)         | 100 max  | 81.7           | 100.68 fail       | 99.7        | 78.9   |
 +                   +----------------------------+----------+----------------+-------------------+-------------+--------+
-|                   | RC lag spread (ps)         | 10 max   | 0.72           | 2.26              | 0.61        | 0.50   |
+|                   | RC lag spread (ps)         | 10 max   | 1.93           | 3.08              | 2.24        | 1.76   |
 +-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
 | dac_settle        | Settling, worst (ps)       | 900 max  | 654            | 474               | 499         | 435    |
 +-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
@@ -418,9 +421,9 @@ those of section 5.
 +-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
 | frame             | Wrong codes of four        | 0        | 0              | 0                 | 0           | 0      |
 +-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
-| held              | Flash minus SAR (mV)       | 3 max    | 1.29           | 2.33              | 3.01 fail   | 0.27   |
+| held              | Flash minus SAR (mV)       | 3 max    | 0.99           | 2.65              | 2.78        | 0.44   |
 +-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
-| sar_decisions     | c3, c4 against c2 (mV)     | 1 max    | 0.188          | 0.062             | 0.063       | 0.063  |
+| sar_decisions     | c3, c4 against c2 (mV)     | 1 max    | 0.063          | 0.062             | 0.063       | 0.063  |
 +                   +----------------------------+----------+----------------+-------------------+-------------+--------+
 |                   | Trim step (mV)             | 2.7 to 4 | 3.015          | 3.103             | 3.103       | 3.015  |
 +                   +----------------------------+----------+----------------+-------------------+-------------+--------+
@@ -429,37 +432,35 @@ those of section 5.
 +-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
 | trim_ripple_sar   | Threshold shift (mV)       | 2 max    | 0.187          | 0.062             | 0.062       | 0.062  |
 +-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
-| trim_ripple_flash | Threshold shift (mV)       | 2 max    | 0.376          | 0.380             | 0.375       | 0.125  |
+| trim_ripple_flash | Threshold shift (mV)       | 2 max    | 0.626          | 0.375             | 0.375       | 0.375  |
 +-------------------+----------------------------+----------+----------------+-------------------+-------------+--------+
 
 The DAC now settles within its 0.9 ns at both slow crossings, and the
-sampler's spread is within its 10 ps at every crossing, so neither is listed
-any more. Two misses remain. The held difference at fs_cold is 3.01 mV
-against 3 mV (3.39 mV in section 5), with every flash comparator holding 1.8
-to 3.0 mV below the SAR comparator. At ss_cold_rc_low the flash comparators
-also hold below it, but at ff_hot_low_supply (and at the locked ss_cold,
-1.0 to 2.2 mV) they hold above it. A change of the flash switches, which
-moves every flash comparator's instant the same way at every corner, would
-trade one end for the other, so the miss is listed (crossed_held_fs_cold).
-The sampler's worst lag at ff_hot_low_supply, 100.03 ps against the cycle
+sampler's spread is within its 10 ps at every crossing. In the first runs
+the held difference at fs_cold was 3.01 mV against its 3 mV bar (3.39 mV in
+section 5), with every flash comparator holding 1.8 to 3.0 mV below the SAR
+comparator, while at ff_hot_low_supply they held up to 2.3 mV above it.
+With the flash switches at 8 um the flash plates lag a little less than the
+DAC plates, and the held difference lies between -2.8 and 2.7 mV at every
+crossing and locked corner (0.40, 2.25 and 1.00 mV at tt, ss_cold and ff_hot
+in ``signoff sim`` runs of the same design files). One miss remains. The
+sampler's worst lag at ff_hot_low_supply, 100.68 ps against the cycle
 budget's 100 ps, is set by the 50 ohm source and the plates' total
 capacitance, and is listed with the one at the locked ss_cold (sampler_lag).
-The held row at the locked corners read 0.66, 2.20 and 0.76 mV at tt, ss_cold
-and ff_hot in ``signoff sim`` runs of the same design files.
 
-The CPU time of each run, as each bench printed it, is listed below in
-seconds. The block benches took 3 to 25 s each.
+The CPU time of each run of the second set, as each bench printed it, is
+listed below in seconds. The block benches took 1 to 10 s each.
 
 +-------------------+----------------+-------------------+---------+--------+
 | Bench             | ss_cold_rc_low | ff_hot_low_supply | fs_cold | sf_hot |
 +===================+================+===================+=========+========+
-| frame             | 144            | 131               | 146     | 137    |
+| frame             | 169            | 165               | 170     | 149    |
 +-------------------+----------------+-------------------+---------+--------+
-| held              | 117            | 109               | 124     | 110    |
+| held              | 96             | 94                | 102     | 96     |
 +-------------------+----------------+-------------------+---------+--------+
-| sar_decisions     | 428            | 385               | 429     | 354    |
+| sar_decisions     | 501            | 452               | 495     | 415    |
 +-------------------+----------------+-------------------+---------+--------+
-| trim_ripple_sar   | 271            | 217               | 242     | 208    |
+| trim_ripple_sar   | 281            | 243               | 286     | 235    |
 +-------------------+----------------+-------------------+---------+--------+
-| trim_ripple_flash | 373            | 348               | 379     | 331    |
+| trim_ripple_flash | 449            | 416               | 424     | 426    |
 +-------------------+----------------+-------------------+---------+--------+

@@ -90,13 +90,21 @@ The sampler's switches had been sized to the plates of the first floorplan
 sketch. Its DAC switches were set again from the lags that the sampler bench
 read at tt on the new array (group 9 from 3.2 to 1.82 um, group 8 from 4.75
 to 3.15 um, group 7 from 6.5 to 5.45 um). Every flash plate carries the same
-15 um wire, so the seven flash switches are now equal, at 6.7 um, and the
-sampler bench gives each flash plate that wire's 10 fF, which it had left
-out. With the old widths on the new array and drive, the 18 lags spread
-over 5.5 ps at tt (10.8 ps at ff_hot_low_supply on the earlier design,
-crossed-corner note section 5). With the new widths they spread over 0.3 to
-2.3 ps at the three corners and four crossings. The worst lag is set by the
-50 ohm source and the plates' total capacitance, not by the switches: it
-reads 100.1 ps at ss_cold against the cycle budget's 100 ps, and every
-switch made 12 % wider moved it by +0.06 ps (sampler_lag in the pending
-list).
+15 um wire, so the seven flash switches are now equal, and the sampler
+bench gives each flash plate that wire's 10 fF, which it had left out. With
+the old widths on the new array and drive, the 18 lags spread over 5.5 ps
+at tt (10.8 ps at ff_hot_low_supply on the earlier design, crossed-corner
+note section 5). At 6.7 um the flash plates lagged as the DAC plates did,
+and the 18 lags spread over 0.3 to 2.3 ps at the three corners and four
+crossings (commit 74fee42). The held bench then read every flash
+comparator 1.8 to 3.0 mV below the SAR at fs_cold, over its 3 mV bar, and
+up to 2.3 mV above it at ff_hot_low_supply. Flash switches of 8 um let the
+flash plates lag 1.6 ps less than the DAC plates at tt, which centres the
+held difference. It now lies between -2.8 and 2.7 mV at the three corners
+and four crossings (``signoff sim``, design files of commit 8105d18), and
+the 18 lags spread over 1.8 to 3.1 ps.
+
+The worst lag is set by the 50 ohm source and the plates' total
+capacitance, not by the switches. It reads 100.9 ps at ss_cold against the
+cycle budget's 100 ps (sampler_lag in the pending list), and on commit
+74fee42 every switch made 12 % wider moved it by +0.06 ps.
