@@ -183,7 +183,7 @@ given codes. The transistor fixture (``benches/fixture.py``) and the
 real-number model (``benches/model.py``) both serve it.
 
 The offsets before and after trim of mismatch sample 1 at tt are listed
-below, from the chip bench in the CI run of commit 74fee42 (transistor
+below, from the chip bench in the CI run of commit 088b5f8 (transistor
 fixture, schematic with the extracted array). The last column gives the code
 that the same procedure picked on the model built from that run's block
 runs, which sees each threshold only through the fixture's two searches and
@@ -200,10 +200,10 @@ the model's comparator noise.
      - Step (mV a code)
      - Code on the model
    * - 1
-     - -4.50
+     - -3.50
      - 17
      - -0.50
-     - 4.00
+     - 3.00
      - 17
    * - 2
      - -13.50
@@ -225,15 +225,15 @@ the model's comparator noise.
      - 12
    * - 5
      - 9.50
-     - 12
-     - -2.50
+     - 13
+     - 0.50
      - 3.00
      - 13
    * - 6
-     - 16.50
+     - 15.50
      - 11
      - 0.50
-     - 3.20
+     - 3.00
      - 11
    * - 7
      - 12.50
@@ -302,7 +302,7 @@ against it.
 6 Electrical characteristics
 ============================
 
-The figures below come from the CI run of commit 74fee42 (``.ci/run`` in a
+The figures below come from the CI run of commit 088b5f8 (``.ci/run`` in a
 clean clone, every bench at tt, ss_cold and ff_hot as its row asks, without
 mismatch unless a row names a sample). Transistor figures are from the
 schematic with the DAC array extracted from its drawn layout and the logic's
@@ -351,7 +351,7 @@ means that CI does not run the bench at that corner.
      - 1 code
      - ripple, transistors
    * - Power at 40 MS/s, ladder and logic included (mW)
-     - 1.243
+     - 1.246
      - \-
      - \-
      - 1.6
@@ -365,13 +365,13 @@ means that CI does not run the bench at that corner.
      - 9
      - chip, transistors
    * - Offset before trim, worst comparator, sample 1 (mV)
-     - 16.50
+     - 15.50
      - \-
      - \-
      -
      - chip, transistors
    * - Trim step, every comparator, sample 1 (mV)
-     - 3.00 to 4.00
+     - 3.00 to 3.50
      - \-
      - \-
      - 2.7 to 4
@@ -420,27 +420,27 @@ means that CI does not run the bench at that corner.
      - 900
      - dac_settle, transistors with the extracted array
    * - Flash minus SAR held input at 0.15 V/ns (mV)
-     - 0.66
-     - 2.20
-     - 0.76
+     - 0.40
+     - 2.25
+     - 1.00
      - 3
      - held, transistors
    * - SAR threshold at c3 and c4 against c2 (mV)
      - 0.06
-     - 0.19
-     - 0.19
+     - 0.06
+     - 0.06
      - 1
      - sar_decisions, transistors
    * - Trim change for vdd 25 mV up and down, SAR (mV)
      - 0.06
      - 0.06
-     - 0.19
+     - 0.06
      - 2
      - trim_ripple_sar, transistors
    * - Trim change for vdd 25 mV up and down, flash comparators 1 and 7 (mV)
-     - 1.12
+     - 0.13
      - 0.63
-     - 0.38
+     - 0.62
      - 2
      - trim_ripple_flash, transistors
    * - Wrong codes of a slow ramp, SAR delay from one block run
@@ -464,11 +464,15 @@ while the run was held at the lowest priority beside a CI run. The record
 converted at ff_hot with max_code_error 1 (aperture delay 117 ps). At
 ss_cold it stopped in its aperture step, because the SAR's top plates were
 still settling when they were read (note "SAR top plates still settling at
-ss_cold"). None of these runs has been repeated on the present design. The
-record bench drives the input from 50 ohm a side, and from 50 ohm a record
-at ss_cold fails the one-code row (section 2). Samples 1 and 2 at ss_cold
-and ff_hot were trimmed on commit 69436c1, before the logic's routed delays
-(2.50, 1.50, 2.50 and 2.50 mV).
+ss_cold"). None of these runs has been repeated on the present design. On
+the design of commit 74fee42, whose array and drive settle within the
+dac_settle row, a record at ss_cold outside CI read max_code_error 1 with an
+aperture delay of 89.9 ps (schematic with the extracted array, trimmed on
+the fixture, the whole-circuit deck run alone after it passed the bench's
+40-minute limit beside a CI run). The record bench drives the input from 50
+ohm a side, and from 50 ohm a record at ss_cold fails the one-code row
+(section 2). Samples 1 and 2 at ss_cold and ff_hot were trimmed on commit
+69436c1, before the logic's routed delays (2.50, 1.50, 2.50 and 2.50 mV).
 
 The agreement is found to the searches' 0.5 mV: the whole circuit's
 transitions come from a bisection of seven steps, and the model's from the
@@ -498,10 +502,10 @@ its whole range is about 3.1 mV (sar_decisions, codes 0, 16 and 31).
 
 The power bench converts 24 samples at 40 MS/s at tt with the logic as its
 Yosys netlist on the kit's cells, and takes the mean current of each supply
-over whole frames. In the CI run of commit 74fee42 vdd drew
-0.904 mW (comparators, samplers, clocks, DAC drivers and
-logic) and vref 0.339 mW (the ladder's 169 uA and the DAC's
-charge), 1.243 mW in all (transistors), with the kit cells as schematic
+over whole frames. In the CI run of commit 088b5f8 vdd drew
+0.906 mW (comparators, samplers, clocks, DAC drivers and
+logic) and vref 0.340 mW (the ladder's 169 uA and the DAC's
+charge), 1.246 mW in all (transistors), with the kit cells as schematic
 netlists, which carry no junction areas or wiring, so the figure is low;
 routing is not included.
 
@@ -512,7 +516,7 @@ The record bench finds each conversion's effective sampling instant from the
 SAR comparator's held top-plate difference and the input's slope in the
 same run, and reports the median delay from the clock pin's half-supply
 crossing. It read 128 ps at tt in the CI run
-of commit 74fee42 (transistors). Every flash comparator's sampling instant
+of commit 088b5f8 (transistors). Every flash comparator's sampling instant
 differs from the SAR's by the held bench's difference divided by its
 0.15 V/ns slope, a few picoseconds (section 9).
 
@@ -522,7 +526,7 @@ differs from the SAR's by the held bench's difference divided by its
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise is an estimate from .noise (section 9). At tt the
 estimates are 0.433 mV rms for the SAR comparator,
-0.532 mV rms for a flash comparator with its own
+0.531 mV rms for a flash comparator with its own
 plates' sampled noise, and 0.103 mV rms for the
 charge that the DAC's top plates keep, all referred to the ADC input. One
 LSB of uniform quantisation noise is 10.8 mV rms, so the noise costs the
@@ -536,7 +540,7 @@ close to the 37.4 dB of an ideal 6-bit converter at -0.5 dBFS.
    :alt: Output spectrum of the model after trim at tt
 
 The two plots above come from the chip bench's nominal run at tt in the CI
-run of commit 74fee42 (model after trim), made by ``benches/plot_model.py``
+run of commit 088b5f8 (model after trim), made by ``benches/plot_model.py``
 from the run's model records.
 
 7 Floorplan and wire loads
@@ -702,7 +706,7 @@ figure counts every coupling of the net, to neighbouring bottom plates too.
 The array's own configuration (``signoff/cdac.toml``, kind analog) requires
 zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS
 match, and the top-plate parasitic of the array alone at every corner. In
-the CI run of commit 74fee42 the array alone measured 4.6 %,
+the CI run of commit 088b5f8 the array alone measured 4.6 %,
 3.9 % and 5.6 % at tt, ss_cold and ff_hot (extracted). The row of the
 specification, with the SAR comparator's input stage on the extracted array,
 is judged in the macro's configuration (section 6).
@@ -758,7 +762,7 @@ never shared between benches. The sources are listed below.
 
 The model's parameters at each corner without mismatch are summarised below,
 from the parameter files of the chip bench's nominal runs in the CI run of
-commit 74fee42. Noise figures are estimates from .noise, not transient
+commit 088b5f8. Noise figures are estimates from .noise, not transient
 noise.
 
 .. list-table::
@@ -780,12 +784,12 @@ noise.
      - 13.6
    * - Comparator offsets at code 16 (mV)
      - -2.5 to 2.5
-     - -6.5 to 6.5
+     - -6.5 to 5.5
      - -2.5 to 1.5
    * - Trim steps, codes 16 to 24 (mV a code)
      - 3.12 to 3.25
      - 3.25 to 3.50
-     - 2.87 to 3.00
+     - 3.00 to 3.00
    * - SAR comparator delay at 0.1, 1 and 100 mV (ps)
      - 719, 696, 606
      - 1024, 995, 811
@@ -797,19 +801,19 @@ noise.
    * - SAR comparator noise at the ADC input, rms (mV)
      - 0.433
      - 0.304
-     - 0.572
+     - 0.573
    * - Flash comparator noise at the ADC input, rms (mV)
-     - 0.532
+     - 0.531
      - 0.429
-     - 0.654
+     - 0.653
    * - Sampled noise at the ADC input, rms (mV)
      - 0.103
      - 0.083
-     - 0.124
+     - 0.125
    * - Flash sampling instants against the SAR's (ps)
-     - -4.4 to 0.0
-     - 6.6 to 14.6
-     - 1.4 to 5.1
+     - -2.7 to 1.8
+     - 6.5 to 15.0
+     - 3.0 to 6.7
 
 The chip bench runs the trim procedure on the model through the same
 interface as on the fixture, with 16 frames a code, then a ramp of 64

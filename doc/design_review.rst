@@ -396,7 +396,8 @@ covered so far. The other rows say what exists.
      - dac_settle row at every corner on the extracted array (461, 708 and
        378 ps at tt, ss_cold and ff_hot in the CI run of commit 74fee42); the
        four crossings in the crossed-corner note, section 6. The record at
-       ss_cold has not run in CI on this design.
+       ss_cold does not run in CI. Outside CI, on commit 74fee42, it read
+       max_code_error 1 (datasheet section 6).
    * - H5
      - serious
      - A sweep pass split into two transients read other codes than the whole

@@ -63,7 +63,12 @@ measured.
 3 Fix
 =====
 
-None yet. The DAC drive must settle the c3 and c4 swaps within the 0.9 ns
-of the slow-corner cycle budget with the drawn array, after which the
-plates are steady at the reads. The record row at ss_cold stays in the
-pending list with this note.
+The array's bottom-plate buses were shortened and the drive's LSB switches
+widened (note "DAC bottom-plate buses"), so that the dac_settle bench now
+settles the DAC in 708 ps at ss_cold. On that design (commit 74fee42) the
+record bench at ss_cold, run outside CI, converted its 24 conversions,
+found the aperture delay (89.9 ps) and read max_code_error 1. Its
+whole-circuit run passed the bench's 40-minute limit while it was held at
+the lowest priority beside a CI run, so the same deck was run again alone
+and read by the bench's own analysis. CI still converts the record at tt
+only, so the row at ss_cold stays in the pending list.

@@ -40,7 +40,7 @@ less. From 50 ohm a near-Nyquist record at ss_cold fails the one-code row.
 ## 2 Results
 
 The table below gives every row of the specification and of the project
-with the figure of the CI run of commit 74fee42 (`.ci/run` in a clean clone
+with the figure of the CI run of commit 088b5f8 (`.ci/run` in a clean clone
 with an empty HOME, at tt, ss_cold and ff_hot as each row asks). Transistor
 figures are from the schematic (junction areas, wire loads from the
 floorplan sketch) with the DAC array extracted from its drawn layout and the
@@ -53,8 +53,8 @@ Rows not met or not run stand in `signoff/pending` with their reasons.
 | function_tt, function | 0 wrong codes | 0, 0, 0 | staircase | transistors |
 | record | at most 1 code | 1 at tt (aperture delay 128 ps); not run at ss_cold and ff_hot in CI; fails at ss_cold from 50 ohm a side, as the bench drives the input (section 1) | record | transistors |
 | ripple | at most 1 code | 0, 0, 0 | ripple | transistors |
-| power | at most 1.6 mW | 1.243 at tt (vdd 0.904, vref 0.339), with the kit cells as schematic netlists, which carry no junction areas or wiring, so the figure is low; routing is not included | power | transistors, logic as kit cells |
-| residual | at most 9 mV | 2.50 at sample 1, tt (offsets before trim up to 16.5 mV, steps 3.00 to 4.00 mV); the other 11 samples are not trimmed in CI | chip | transistors |
+| power | at most 1.6 mW | 1.246 at tt (vdd 0.906, vref 0.340), with the kit cells as schematic netlists, which carry no junction areas or wiring, so the figure is low; routing is not included | power | transistors, logic as kit cells |
+| residual | at most 9 mV | 2.50 at sample 1, tt (offsets before trim up to 15.5 mV, steps 3.00 to 3.50 mV); the other 11 samples are not trimmed in CI | chip | transistors |
 | dnl | at most 0.5 LSB | 0.062 at sample 1, tt; 0.125, 0.094, 0.078 without mismatch | chip | model |
 | missing_codes | 0 | 0 at sample 1, tt; 0, 0, 0 without mismatch | chip | model |
 | sndr (stretch 36 dB) | at least 34 dB | 37.17, 37.18, 37.17 | chip | model, noise estimated from .noise |
@@ -63,11 +63,11 @@ Rows not met or not run stand in `signoff/pending` with their reasons.
 | logic_bench, logic_reset | 0, 0 | 0 failures in 6639 checks, 0 unknown outputs | logic | model and RTL in Icarus |
 | flow rows | 0 violations, slack at least 0, 5 ns, 5 % | 0 violations, setup 0.042 ns, hold 0.127 ns, 5.0 ns, 5 % | flow | routed and extracted adc_ctrl |
 | frame (project) | 0 wrong codes | 0 at tt | frame | transistors |
-| held (project) | at most 3 mV | 0.66, 2.20, 0.76 | held | transistors |
+| held (project) | at most 3 mV | 0.40, 2.25, 1.00 | held | transistors |
 | dac_settle (project) | at most 900 ps | 461, 708, 378 | dac_settle | transistors, extracted array |
-| sar_decisions (project) | at most 1 mV | 0.06, 0.19, 0.19 | sar_decisions | transistors |
-| trim_ripple_sar (project) | at most 2 mV | 0.06, 0.06, 0.19 | trim_ripple_sar | transistors |
-| trim_ripple_flash (project) | at most 2 mV | 1.12, 0.63, 0.38 | trim_ripple_flash | transistors |
+| sar_decisions (project) | at most 1 mV | 0.06, 0.06, 0.06 | sar_decisions | transistors |
+| trim_ripple_sar (project) | at most 2 mV | 0.06, 0.06, 0.06 | trim_ripple_sar | transistors |
+| trim_ripple_flash (project) | at most 2 mV | 0.13, 0.63, 0.62 | trim_ripple_flash | transistors |
 | model_ramp (project) | 0 wrong codes | 0 at tt | model_ramp | model, SAR delay from transistors |
 
 A fixture trim costs about two CPU-hours, so CI trims one mismatch sample
@@ -95,7 +95,12 @@ The record converted at ff_hot with max_code_error 1 (aperture delay
 because the SAR's top plates were still settling when they were read (note
 "SAR top plates still settling at ss_cold"), so it gave no figure. The
 array and drive of commit 74fee42 settle within the dac_settle row at every
-corner. Samples
+corner, and on that design a record at ss_cold outside CI read
+max_code_error 1 with an aperture delay of 89.9 ps (schematic, extracted
+array, trim codes 16, 17, 17, 15, 14, 14, 15 and 15 from the fixture). Its
+whole-circuit run passed the bench's 40-minute limit while it was held at
+the lowest priority beside a CI run, so the same deck was run again alone
+and read by the bench's own analysis. Samples
 1 and 2 at ss_cold and ff_hot were trimmed on commit 69436c1, before the
 routed logic delays (2.50, 1.50, 2.50 and 2.50 mV), and ff_hot sample 4 has
 not been trimmed. The step of 1.00 mV at ss_cold sample 3 is comparator 6
@@ -162,10 +167,14 @@ The repository keeps one block a file.
 
 ## 5 CI time
 
-The CI run of commit 9f0464b took 65 minutes 52 seconds on eight cores
-with nothing else running. The run of commit 061de3b, on the same design,
-took 89 minutes 16 seconds with two trims of `make long_trims` beside it at
-the lowest priority.
+The CI run of commit 088b5f8 took 75 minutes 55 seconds on eight cores,
+with one whole-circuit record run outside CI beside it at the lowest
+priority, and the run of commit 74fee42 77 minutes 28 seconds, with a
+fixture trim beside it in the same way. The run of commit 9f0464b, on the
+design before the DAC's buses and switches changed, took 65 minutes 52
+seconds with nothing else running. No run of the present design was made
+with nothing beside it, so the share of the ten minutes that the design
+itself adds is not known.
 A fixture trim at reltol 1e-4 costs about two CPU-hours against the target
 of 15 CPU-minutes. Six attempts are recorded in the note "Comparator
 thresholds set by the tolerance", and a trim cannot cost less than about
