@@ -43,7 +43,7 @@ subcircuit (``trim3_2`` is bit 2 of trim3).
      - input
      - Differential input, common mode 0.6 V, 2.4 V full scale differential,
        each driven from 10 ohm or less; from 50 ohm a near-Nyquist record at
-       ss_cold fails the one-code row
+       ss_cold can fail the one-code row
    * - clk
      - input
      - 200 MHz clock
@@ -470,9 +470,10 @@ dac_settle row, a record at ss_cold outside CI read max_code_error 1 with an
 aperture delay of 89.9 ps (schematic with the extracted array, trimmed on
 the fixture, the whole-circuit deck run alone after it passed the bench's
 40-minute limit beside a CI run). The record bench drives the input from 50
-ohm a side, and from 50 ohm a record at ss_cold fails the one-code row
-(section 2). Samples 1 and 2 at ss_cold and ff_hot were trimmed on commit
-69436c1, before the logic's routed delays (2.50, 1.50, 2.50 and 2.50 mV).
+ohm a side, and from 50 ohm a record at ss_cold with the tone at another
+phase failed the one-code row (section 2). Samples 1 and 2 at ss_cold and
+ff_hot were trimmed on commit 69436c1, before the logic's routed delays
+(2.50, 1.50, 2.50 and 2.50 mV).
 
 The agreement is found to the searches' 0.5 mV: the whole circuit's
 transitions come from a bisection of seven steps, and the model's from the

@@ -35,7 +35,8 @@ The sampling instant is the fall of phi_se = track and not (clk and late),
 one kit gate after the received clock edge, on one net to the top-plate
 switches of all eight comparators. The bottom-plate switches open about
 0.3 ns later. Each input, vinp and vinn, must be driven from 10 ohm or
-less. From 50 ohm a near-Nyquist record at ss_cold fails the one-code row.
+less. From 50 ohm a near-Nyquist record at ss_cold can fail the one-code
+row.
 
 ## 2 Results
 
@@ -51,7 +52,7 @@ Rows not met or not run stand in `signoff/pending` with their reasons.
 | Row | Limit | Figure (tt, ss_cold, ff_hot) | Bench | Source |
 |---|---|---|---|---|
 | function_tt, function | 0 wrong codes | 0, 0, 0 | staircase | transistors |
-| record | at most 1 code | 1 at tt (aperture delay 128 ps); not run at ss_cold and ff_hot in CI; fails at ss_cold from 50 ohm a side, as the bench drives the input (section 1) | record | transistors |
+| record | at most 1 code | 1 at tt (aperture delay 128 ps); not run at ss_cold and ff_hot in CI; from 50 ohm a side, as the bench drives the input, a record at ss_cold can fail (section 1) | record | transistors |
 | ripple | at most 1 code | 0, 0, 0 | ripple | transistors |
 | power | at most 1.6 mW | 1.246 at tt (vdd 0.906, vref 0.340), with the kit cells as schematic netlists, which carry no junction areas or wiring, so the figure is low; routing is not included | power | transistors, logic as kit cells |
 | residual | at most 9 mV | 2.50 at sample 1, tt (offsets before trim up to 15.5 mV, steps 3.00 to 3.50 mV); the other 11 samples are not trimmed in CI | chip | transistors |
