@@ -114,23 +114,24 @@ proc bus_centre {net} {
 # groups that never move in the same step (6 with 8, 7 with 9 or 10).
 array set slot_of {0 0.55 1 2.05 2 0.55 3 2.05 4 0.55 5 2.05 6 0.55 7 2.05 8 0.97 9 2.47 10 2.47}
 
-# First pass: the tracks of every net (x, column and group), and the
-# highest row of each group in each column.
+# First pass: each column's side, logical column and tracks (net, x and
+# group), the x of every net's tracks, and the highest row of each group in
+# each column.
 set logical(p) 0
 set logical(n) 0
 for {set k 0} {$k < $columns} {incr k} {
     set side [lindex $sides $k]
-    set c $logical($side)
-    incr logical($side)
     set column_side($k) $side
+    set column_logical($k) $logical($side)
+    incr logical($side)
     for {set r 0} {$r < $rows} {incr r} {
-        set g [group_of $c $r]
-        set top($k,$g) $r
-        set key b$side$g
-        if {![info exists seen($k,$g)]} {
-            set seen($k,$g) 1
-            lappend tracks($key) [list [expr {$k * $pitch_x + $slot_of($g)}] $k $g]
+        set g [group_of $column_logical($k) $r]
+        if {![info exists top($k,$g)]} {
+            set tx [expr {$k * $pitch_x + $slot_of($g)}]
+            lappend column_tracks($k) [list b$side$g $tx $g]
+            lappend track_xs(b$side$g) $tx
         }
+        set top($k,$g) $r
     }
 }
 
@@ -138,10 +139,7 @@ for {set k 0} {$k < $columns} {incr k} {
 # bus's own via2 landings allow, nets taken bottom row first.
 set placed {}
 foreach net [lreverse $nets] {
-    set xs {}
-    foreach t $tracks($net) {
-        lappend xs [lindex $t 0]
-    }
+    set xs $track_xs($net)
     set lo [tcl::mathfunc::min {*}$xs]
     set hi [tcl::mathfunc::max {*}$xs]
     set centre [expr {($lo + $hi) / 2.0}]
@@ -186,28 +184,19 @@ foreach net $nets {
 }
 
 # ---------------------------------------------------------------- active array
-set logical(p) 0
-set logical(n) 0
 for {set k 0} {$k < $columns} {incr k} {
-    set side [lindex $sides $k]
-    set c $logical($side)
-    incr logical($side)
+    set c $column_logical($k)
     set x [expr {$k * $pitch_x}]
 
     # one met2 track a group, from its bus up to the group's highest unit
     # in this column
-    foreach net [list b${side}0 b${side}1 b${side}2 b${side}3 b${side}4 b${side}5 b${side}6 b${side}7 b${side}8 b${side}9 b${side}10] {
-        foreach t $tracks($net) {
-            lassign $t tx tk g
-            if {$tk != $k} {
-                continue
-            }
-            set by [bus_centre $net]
-            set top_y [expr {$top($k,$g) * $pitch_y + 0.30}]
-            rect m2 [expr {$tx - 0.14}] [expr {$by - 0.20}] [expr {$tx + 0.14}] $top_y
-            rect via2 [expr {$tx - 0.14}] [expr {$by - 0.14}] [expr {$tx + 0.14}] [expr {$by + 0.14}]
-            set track($g) $tx
-        }
+    foreach t $column_tracks($k) {
+        lassign $t net tx g
+        set by [bus_centre $net]
+        set top_y [expr {$top($k,$g) * $pitch_y + 0.30}]
+        rect m2 [expr {$tx - 0.14}] [expr {$by - 0.20}] [expr {$tx + 0.14}] $top_y
+        rect via2 [expr {$tx - 0.14}] [expr {$by - 0.14}] [expr {$tx + 0.14}] [expr {$by + 0.14}]
+        set track($g) $tx
     }
 
     for {set r 0} {$r < $rows} {incr r} {
